@@ -1,0 +1,67 @@
+* comparator input offset, found by bisection on one mismatch sample
+
+.param vdd=1.8 vcm=0.9 ibias=10u
+.param tcycle=62.5n
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibias vdd ibias {ibias}
+vclock clock_source 0 pulse(0 {vdd} {tcycle} 100p 100p {tcycle/2-100p} {tcycle})
+rclock clock_source latch_clk 50
+venable enable_source 0 pulse(0 {vdd} {tcycle/2} 100p 100p 1 2)
+renable enable_source preamp_en 50
+
+vdiff diff 0 dc 0
+einp inp_source 0 vol='vcm + v(diff)/2'
+einn inn_source 0 vol='vcm - v(diff)/2'
+rinp inp_source inp 200
+rinn inn_source inn 200
+xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1 m=1
+xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1 m=1
+
+xdut vdd vss inp inn ibias preamp_en latch_clk decision comparator
+cload decision vss 2f
+
+.option method=gear
+.csparam half={vdd/2}
+.csparam tcycle={tcycle}
+
+.control
+save decision
+set low = -0.02
+set high = 0.02
+let decide = 1.45*tcycle
+let stop = 1.5*tcycle
+set decide = "$&decide"
+set stop = "$&stop"
+set half = "$&half"
+
+* the offset lies where the decision turns from 0 to 1
+alter vdiff dc = $low
+tran 20p $stop
+meas tran low_decision find v(decision) at=$decide
+set low_decision = "$&low_decision"
+alter vdiff dc = $high
+tran 20p $stop
+meas tran high_decision find v(decision) at=$decide
+if $low_decision > $half or high_decision < $half
+  echo "offset outside +-20 mV: $low_decision V at -20 mV, $&high_decision V at +20 mV"
+else
+  repeat 14
+    let trial = ($low + $high)/2
+    set trial = "$&trial"
+    alter vdiff dc = $trial
+    tran 20p $stop
+    meas tran trial_decision find v(decision) at=$decide
+    if trial_decision > $half
+      set high = $trial
+    else
+      set low = $trial
+    end
+  end
+  let offset_mv = ($low + $high)/2*1e3
+  echo "offset_mv = $&offset_mv"
+end
+.endc
+
+.end

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Preamplifier} 0 -620 0 0 0.5 0.5 {}
-T {Pair: gm/Id 21 at L 0.5 (tt, VSB 0.3), WL 24 um2 for 1.1 mV of pair offset} 560 -280 0 0 0.2 0.2 {}
-T {Loads: res_high_po 1.41 um wide for low mismatch, 26 kohm at tt so that the output stays above 1.1 V at ss_hot and the gain above 7 at ff_hot} 760 -480 0 0 0.2 0.2 {}
-T {Mirror: gm/Id 13 at L 1, unit of 5 fingers x 2 um, tail is four units for 40 uA} 0 380 0 0 0.2 0.2 {}
+T {Pair: gm/Id 22.3 at L 0.36 (VSB 0.3 table), 31 fingers for WL 22.3 um2, and 18.4 at ff_hot} 560 -280 0 0 0.2 0.2 {}
+T {Loads: res_high_po 1.41 um wide for low mismatch, 25.9 kohm at tt, the longest that keeps 30.5 kohm at ss_hot (output above 1.1 V)} 760 -480 0 0 0.2 0.2 {}
+T {Mirror: gm/Id 17.6 at L 0.75, unit of 5 fingers x 2 um, tail is four units, the shortest L that keeps 88% of 40 uA at VDS 0.2 V} 0 380 0 0 0.2 0.2 {}
 T {Tail switch: minimum L, wide enough for 10 mV at 40 uA} 760 -60 0 0 0.2 0.2 {}
 T {Pulls the pair's sources to vdd while preamp_en is low, so that the pair holds no inversion charge while the top plates track} 760 40 0 0 0.2 0.2 {}
 T {StrongARM latch} 1400 -620 0 0 0.5 0.5 {}
@@ -23,20 +23,20 @@ C {devices/ipin.sym} -200 -400 0 0 {name=p5 lab=ibias}
 C {devices/ipin.sym} -200 -360 0 0 {name=p6 lab=preamp_en}
 C {devices/ipin.sym} -200 -320 0 0 {name=p7 lab=latch_clk}
 C {devices/opin.sym} -200 -280 0 0 {name=p8 lab=decision}
-C {sky130_fd_pr/res_high_po.sym} 400 -460 0 0 {name=R1 W=1.41 L=108 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -460 0 0 {name=R1 W=1.41 L=111 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -490 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l2 lab=pre_n}
 C {devices/lab_pin.sym} 380 -460 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -460 0 0 {name=R2 W=1.41 L=108 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -460 0 0 {name=R2 W=1.41 L=111 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -490 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l5 lab=pre_p}
 C {devices/lab_pin.sym} 580 -460 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1 L=0.5 W=48 nf=24 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1 L=0.36 W=62 nf=31 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -290 0 0 {name=l7 lab=pre_n}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l8 lab=inp}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l9 lab=common}
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M2 L=0.5 W=48 nf=24 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M2 L=0.36 W=62 nf=31 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -290 0 0 {name=l11 lab=pre_p}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l12 lab=inn}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l13 lab=common}
@@ -51,27 +51,27 @@ C {devices/lab_pin.sym} 720 70 0 0 {name=l19 lab=common}
 C {devices/lab_pin.sym} 680 40 0 0 {name=l20 lab=enable}
 C {devices/lab_pin.sym} 720 10 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 720 40 0 0 {name=l22 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5 L=1 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5 L=0.75 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l23 lab=ibias}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l24 lab=ibias}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=1 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=0.75 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l28 lab=ibias}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=1 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=0.75 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l32 lab=ibias}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M8 L=1 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M8 L=0.75 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l36 lab=ibias}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M9 L=1 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M9 L=0.75 W=10 nf=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l40 lab=ibias}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l41 lab=vss}

@@ -10,6 +10,7 @@ package require gmid
 
 set ibias 10e-6
 set tail_ratio 4
+set tail_mirror_min 0.88
 set finger_width 2.0
 set pair_area_min 22.0
 set pair_gmid_ff_hot_min 15.4
@@ -34,7 +35,7 @@ proc fail {message} {
 }
 
 set folder build/gmid
-set unit_fingers 1
+set unit_fingers 5
 foreach {option value} $argv {
     switch -- $option {
         -tables {set folder $value}
@@ -88,8 +89,8 @@ proc micro {value} {format %.2f [expr {$value * 1e6}]}
 puts "Rules"
 puts "  pair: fewest $finger_width um fingers for WL >= $pair_area_min um^2, at the grid L with the lowest\
     VGS at ss_cold among those whose gm/Id at ff_hot is >= $pair_gmid_ff_hot_goal (within 5 mV, the longer L)"
-puts "  tail and diode: $tail_ratio units and 1 unit of $unit_fingers x $finger_width um at the grid L whose tail, at the\
-    diode's VGS and VDS 0.2 V, comes closest to $tail_ratio times ibias (within 1%, the shorter L)"
+puts "  tail and diode: $tail_ratio units and 1 unit of $unit_fingers x $finger_width um at the shortest grid L whose tail,\
+    at the diode's VGS and VDS 0.2 V, carries at least [expr {round($tail_mirror_min * 100)}]% of $tail_ratio times ibias"
 puts "  load: res_high_po $load_width um wide, the longest length on a 0.01 um step with R <= [expr {$load_ss_hot_max / 1e3}] kohm at ss_hot"
 puts "  ss_cold values are the bias context at tt plus the tt to ss_cold shift of the VSB 0 tables"
 puts ""
@@ -174,12 +175,12 @@ foreach length $lengths {
     set sum [expr {$pair_vgs_ss_cold + $vdsat_cold}]
     puts [format "  %6s %10.3f %10.2f %8.3f %8.2f %10.3f %10.3f" \
         $length $diode_vgs $g $ratio [expr {$current * 1e6}] $vdsat $sum]
-    if {$tail eq "" || $ratio > [lindex $tail 1] + 0.01} {
+    if {$tail eq "" && $ratio >= $tail_mirror_min} {
         set tail [list $length $ratio $g $density $vdsat $vdsat_cold $sum]
     }
 }
 if {$tail eq ""} {
-    fail "no tail length lies inside the tables"
+    fail "no tail length inside the tables carries [expr {round($tail_mirror_min * 100)}]% of its current"
 }
 lassign $tail tail_length tail_mirror tail_gmid tail_density tail_vdsat tail_vdsat_cold headroom
 set tail_predicted [expr {$tail_ratio * $tail_mirror * $ibias}]

@@ -1,0 +1,170 @@
+Sampler tracking and hold on a near-Nyquist sine, one side
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/netlist/sampler.spice
+.include build/netlist/dac_driver.spice
+.include spice/cdac.spice
+
+.param vdd=1.8 vrefp=1.4 vcm=0.9 vrefn=0.4 ibias=10u
+
+* supply and references
+vsupply vdd 0 {vdd}
+vrefp_source vrefp_source 0 {vrefp}
+rrefp vrefp_source vrefp 50
+vcm_source vcm_source 0 {vcm}
+rcm vcm_source vcm 50
+vrefn_source vrefn_source 0 {vrefn}
+rrefn vrefn_source vrefn 50
+
+* Input: small steps at 0.4, 0.9 and 1.4 V for the track time constant, then a
+* 468.75 kHz sine (15 cycles in 32 samples) of 0.472 V peak. It starts one period
+* before the third sampling instant, so that sample lands on a rising zero crossing
+* and the eight samples sit 0 to 79 degrees from one, 11.25 degrees apart.
+vlevel level 0 pwl(0 0.4 100n 0.4 100.1n 0.41 200n 0.41 200.1n 0.9 300n 0.9 300.1n 0.91
++ 400n 0.91 400.1n 1.4 500n 1.4 500.1n 1.41 600n 1.41 600.1n 0.9)
+vsine input_source level sin(0 0.472 468.75k 1.1791667u)
+rinput input_source in 200
+
+* Sample is high for the first 1.3125 us, then for 312.5 ns of every 1 us
+vsample sample_source 0 pulse({vdd} 0 1.3125u 100p 100p 687.4n 1u)
+rsample sample_source sample 50
+
+* sampler, array and drivers with every bottom plate on vcm
+vhold hold 0 {vdd}
+vup up 0 0
+xsampler vdd 0 in top sample sampler
+xarray top bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vcm 0 cdac
+xdriver8 vdd 0 hold up vrefp vcm vrefn bot8 dac_driver wrefp=16 wrefn=8 wcmp=24 wcmn=12
+xdriver7 vdd 0 hold up vrefp vcm vrefn bot7 dac_driver wrefp=8 wrefn=4 wcmp=12 wcmn=6
+xdriver6 vdd 0 hold up vrefp vcm vrefn bot6 dac_driver wrefp=4 wrefn=2 wcmp=6 wcmn=3
+xdriver5 vdd 0 hold up vrefp vcm vrefn bot5 dac_driver wrefp=2 wrefn=1 wcmp=3 wcmn=1.5
+xdriver4 vdd 0 hold up vrefp vcm vrefn bot4 dac_driver wrefp=1 wrefn=0.5 wcmp=1.5 wcmn=0.75
+xdriver3 vdd 0 hold up vrefp vcm vrefn bot3 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
+xdriver2 vdd 0 hold up vrefp vcm vrefn bot2 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
+xdriver1 vdd 0 hold up vrefp vcm vrefn bot1 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
+xdriver0 vdd 0 hold up vrefp vcm vrefn bot0 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
+
+.control
+set num_threads=1
+save v(top) v(input_source) v(sample) v(vdd)
+
+* Errors are one-sided. The other side makes the mirror error, so the differential
+* error is twice as large, and we divide by half the differential LSB.
+let lsb_side = 1.953125m / 2
+
+* Track time constant from 10 mV steps. The bottom plates settle through the
+* drivers, so the response has more than one pole. The delay that a slow input
+* sees is the area between the step and the response, so we measure that.
+tran 10p 700n
+let tau = vector(3)
+let step_times = vector(3)
+let step_times[0] = 100.05n
+let step_times[1] = 300.05n
+let step_times[2] = 500.05n
+let tau_failed = 0
+let index = 0
+while index < 3
+  let before = -1
+  let after = -1
+  let area = -1
+  let t_step = step_times[index]
+  let t_before = t_step - 0.1n
+  let t_after = t_step + 99n
+  let t_end = t_step + 60n
+  meas tran before find v(top) at=$&t_before
+  meas tran after find v(top) at=$&t_after
+  let gap = (after - v(top)) / (after - before)
+  meas tran area integ gap from=$&t_step to=$&t_end
+  if before = -1 or after = -1 or area = -1 or after - before < 9m
+    let tau_failed = 1
+  else
+    let tau[index] = area
+  end
+  let index = index + 1
+end
+if tau_failed = 1
+  echo "sampler: a time constant measure failed"
+else
+  let tau_spread_ns = (vecmax(tau) - vecmin(tau)) * 1e9
+  let tau_max_ns = vecmax(tau) * 1e9
+  echo "tau_spread_ns = $&tau_spread_ns"
+  echo "tau_max_ns = $&tau_max_ns"
+  echo "tau at 0.4 0.9 1.4 V: $&tau"
+end
+
+* eight samples of the sine, each held through its conversion
+tran 100p 9u
+let half_vdd = v(vdd)[0] / 2
+let ideals = vector(8)
+let errors = vector(8)
+let slopes = vector(8)
+let drifts = vector(8)
+let failed = 0
+let index = 0
+while index < 8
+  let sample_number = index + 1
+  let instant = -1
+  meas tran instant when v(sample)=$&half_vdd fall=$&sample_number
+  if instant = -1
+    let failed = 1
+  else
+    let ideal = -1
+    let ideal_before = -1
+    let ideal_after = -1
+    let held = -1
+    let cycle6 = -1
+    let cycle15 = -1
+    let t_before = instant - 1n
+    let t_after = instant + 1n
+    let t_held = instant + 10n
+    let t_cycle6 = instant + 62.5n
+    let t_cycle15 = instant + 680n
+    meas tran ideal find v(input_source) at=$&instant
+    meas tran ideal_before find v(input_source) at=$&t_before
+    meas tran ideal_after find v(input_source) at=$&t_after
+    meas tran held find v(top) at=$&t_held
+    meas tran cycle6 find v(top) at=$&t_cycle6
+    meas tran cycle15 find v(top) at=$&t_cycle15
+    if ideal = -1 or ideal_before = -1 or ideal_after = -1 or held = -1 or cycle6 = -1 or cycle15 = -1
+      let failed = 1
+    else
+      let ideals[index] = ideal
+      let errors[index] = held - ideal
+      let slopes[index] = (ideal_after - ideal_before) / 2n
+      let drifts[index] = cycle15 - cycle6
+    end
+  end
+  let index = index + 1
+end
+
+if failed = 1
+  echo "sampler: a sample measure failed"
+else
+  let track_error_lsb = vecmax(abs(errors)) / lsb_side
+  let hold_drift_lsb = vecmax(abs(drifts)) / lsb_side
+
+  * Offset, gain and a fixed delay are linear, so we fit them by least squares and
+  * report the worst remainder as the nonlinear part of the error.
+  let x = ideals - mean(ideals)
+  let y = slopes - mean(slopes)
+  let e = errors - mean(errors)
+  let sxx = mean(x * x)
+  let syy = mean(y * y)
+  let sxy = mean(x * y)
+  let det = sxx * syy - sxy * sxy
+  let gain = (mean(x * e) * syy - mean(y * e) * sxy) / det
+  let delay = (mean(y * e) * sxx - mean(x * e) * sxy) / det
+  let residuals = e - gain * x - delay * y
+  let track_gain_pct = gain * 100
+  let track_delay_ns = -delay * 1e9
+  let track_residual_lsb = vecmax(abs(residuals)) / lsb_side
+
+  echo "track_error_lsb = $&track_error_lsb"
+  echo "hold_drift_lsb = $&hold_drift_lsb"
+  echo "track_gain_pct = $&track_gain_pct"
+  echo "track_delay_ns = $&track_delay_ns"
+  echo "track_residual_lsb = $&track_residual_lsb"
+  echo "errors: $&errors"
+  echo "drifts: $&drifts"
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+# Sampler, DAC driver and capacitor array
+
+ARRAY_CELLS := sampler dac_driver
+ARRAY_NETLISTS := $(ARRAY_CELLS:%=$(BUILD)/netlist/%.spice)
+ARRAY_WORK := $(BUILD)/array
+ARRAY_XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+BUILD_TARGETS += $(ARRAY_NETLISTS)
+TEST_TARGETS += test-cdac test-dac-driver-params
+
+# The cell is placed alone in a wrapper with a pin on every port, because only a
+# subcircuit below the top level gets its symbol's parameters on its .subckt line.
+$(ARRAY_NETLISTS): $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym mk/array.mk
+	@mkdir -p $(HOME)/.xschem $(ARRAY_WORK) $(@D)
+	awk -v symbol="$(CURDIR)/xschem/$*.sym" ' \
+	  BEGIN { print "v {xschem version=3.4.5 file_version=1.2}"; print "G {}"; print "K {}"; \
+	          print "V {}"; print "S {}"; print "E {}"; \
+	          print "C {" symbol "} 0 0 0 0 {name=x1}" } \
+	  /^B 5 / { match($$0, /name=[^ }]+/); pin = substr($$0, RSTART + 5, RLENGTH - 5); \
+	            printf "C {iopin.sym} %g %g 0 0 {name=p%d lab=%s}\n", ($$3 + $$5) / 2, ($$4 + $$6) / 2, ++count, pin }' \
+	  xschem/$*.sym > $(ARRAY_WORK)/$*_wrapper.sch
+	$(XSCHEM) -n -s -q -x --rcfile $(ARRAY_XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/$(ARRAY_WORK) -N $*_wrapper.spice $(CURDIR)/$(ARRAY_WORK)/$*_wrapper.sch
+	awk '/^\.subckt $* /, /^\.ends/' $(ARRAY_WORK)/$*_wrapper.spice > $@.tmp
+	grep -q '^\.subckt $* ' $@.tmp && grep -q '^\.ends' $@.tmp
+	mv $@.tmp $@
+
+# Generated array against the committed copy
+.PHONY: test-cdac
+test-cdac:
+	@mkdir -p $(ARRAY_WORK)
+	$(PYTHON) spice/cdac.py $(ARRAY_WORK)/cdac.spice
+	cmp spice/cdac.spice $(ARRAY_WORK)/cdac.spice
+
+# Instance widths must reach the switches, and the defaults must stand where none is given
+.PHONY: test-dac-driver-params
+test-dac-driver-params: $(BUILD)/netlist/dac_driver.spice
+	@mkdir -p $(ARRAY_WORK)
+	grep -q '^\.subckt dac_driver vdd vss hold_cm up vrefp vcm vrefn out .*wrefp=1 .*wrefn=0.5 .*wcmp=1 .*wcmn=0.5' $<
+	cd $(ARRAY_WORK) && printf 'set num_threads=1\n' > .spiceinit && \
+	  SPICE_USERINIT_DIR=$(CURDIR)/$(ARRAY_WORK) $(NGSPICE) -b $(CURDIR)/tests/cases/array/driver_params.sp \
+	  > driver_params.log 2>&1
+	grep -qx 'widths = 1.6E-05 8E-06 1.2E-05 6E-06 1E-06 5E-07 1E-06 5E-07' \
+	  $(ARRAY_WORK)/driver_params.log

@@ -1,0 +1,151 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Gate buffer} -360 -360 0 0 0.4 0.4 {}
+T {Switch} 120 -360 0 0 0.4 0.4 {}
+T {Estimated wire loads} 480 -360 0 0 0.4 0.4 {}
+T {4/8 um pair drives the 0.6 pF pfet gate
+with edges near 0.3 ns, to keep the
+sampling instant nearly input-independent} -560 -60 0 0 0.25 0.25 {}
+T {LVT pair with bodies on the rails. At ss_cold both
+devices are weak near 0.9 V, so 40/200 um is what keeps
+the track time constant within 0.6 ns over 0.4 to 1.4 V.
+pfet_01v8_lvt needs L >= 0.35 um, and its channel charge
+is most of the injection. out is on the smaller drains.} 120 -60 0 0 0.25 0.25 {}
+N -280 -220 -280 -150 {lab=gate_p}
+N -320 -250 -320 -120 {lab=sample}
+N 0 -220 0 -150 {lab=gate_n}
+N -40 -250 -40 -120 {lab=gate_p}
+N -280 -185 -40 -185 {lab=gate_p}
+C {iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -240 0 0 {name=p3 lab=in}
+C {iopin.sym} -600 -210 0 0 {name=p4 lab=out}
+C {ipin.sym} -600 -180 0 0 {name=p5 lab=sample}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -250 0 0 {name=M1
+L=0.15
+W=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -120 0 0 {name=M2
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -250 0 0 {name=M3
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -120 0 0 {name=M4
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -250 0 0 {name=M5
+L=0.35
+W=200
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -120 0 0 {name=M6
+L=0.15
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/capa.sym} 520 -250 0 0 {name=C1
+m=1
+value=3f
+footprint=1206
+device="estimated wire load"}
+C {devices/capa.sym} 600 -250 0 0 {name=C2
+m=1
+value=2f
+footprint=1206
+device="estimated wire load"}
+C {devices/capa.sym} 680 -250 0 0 {name=C3
+m=1
+value=5f
+footprint=1206
+device="estimated wire load"}
+C {lab_pin.sym} -320 -250 0 0 {name=l1 sig_type=std_logic lab=sample}
+C {lab_pin.sym} -280 -280 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -250 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -90 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 -120 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 -280 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 -250 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 -90 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 -120 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 -185 0 1 {name=l10 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} -160 -185 0 0 {name=l25 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 240 -250 0 0 {name=l11 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 280 -280 0 1 {name=l12 sig_type=std_logic lab=in}
+C {lab_pin.sym} 280 -220 0 1 {name=l13 sig_type=std_logic lab=out}
+C {lab_pin.sym} 280 -250 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 -120 0 0 {name=l15 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 280 -150 0 1 {name=l16 sig_type=std_logic lab=out}
+C {lab_pin.sym} 280 -90 0 1 {name=l17 sig_type=std_logic lab=in}
+C {lab_pin.sym} 280 -120 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -280 0 1 {name=l19 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 520 -220 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 -280 0 1 {name=l21 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 600 -220 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 -280 0 1 {name=l23 sig_type=std_logic lab=out}
+C {lab_pin.sym} 680 -220 0 1 {name=l24 sig_type=std_logic lab=vss}

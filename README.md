@@ -1,0 +1,60 @@
+# Jurvane
+
+Jurvane is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130. It reads on-die voltage and droop sense nodes for a power controller. The block ships without offset trim, so its main figure is the untrimmed comparator offset sigma, which must be 2.0 mV or less. It runs from one supply of 1.71 to 1.89 V over 0 to 100 C, with a 16 MHz clock, references of 1.4, 0.9 and 0.4 V and a 10 uA bias current. The full scale is ±1.0 V differential about 0.9 V (1 LSB is 1.95 mV), and a conversion takes 16 clock cycles.
+
+```
+ vinp ─[sampler]─┬─ top_p ─┐     ┌───────────── comparator ──────────────┐
+                 │ cdac_p  ├────►│ preamp ─► StrongARM latch ─► SR latch ├──┐
+ vrefp vcm vrefn─┤ drivers │     └──────▲─────────────▲──────────────────┘  │ decision
+                 │ cdac_n  ├────►       │ preamp_en   │ latch_clk           │
+ vinn ─[sampler]─┴─ top_n ─┘            │             │                     │
+       ▲ sample    ▲ hold_cm, up_p, up_n│             │                     │
+       └───────────┴────────────────────┴─ sar_logic ─┴◄────────────────────┘
+                                        ▲ clk, rst_n  └─► data[9:0], valid
+```
+
+The input is sampled on the top plates of two binary arrays of 512 MIM units each. A resistively loaded NMOS preamplifier and a StrongARM latch resolve one bit a cycle, and each bit moves one capacitor's bottom plates from vcm to the references, up on one side and down on the other. The first bit needs no switching.
+
+## Results
+
+@RESULTS@
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V | one supply for the analog blocks and the logic |
+| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V, about 7.3 pF sampled load on each |
+| vrefp, vcm, vrefn | input | 1.4, 0.9, 0.4 V | DAC references |
+| ibias | input | 10 uA | current into the pin, taken by an NMOS diode |
+| clk | input | 16 MHz | 50% duty cycle |
+| rst_n | input | | asynchronous assert, released through a two-stage synchroniser |
+| data[9:0] | output | | offset binary, 0 at -1.0 V and 1023 at +1.0 V |
+| valid | output | | high for cycle 0, when data[9:0] takes a new code |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells: comparator, sampler, dac_driver |
+| spice | top level (jurvane), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
+| rtl | sar_logic in SystemVerilog and its Verilator wrapper for d_cosim |
+| benches | ngspice decks and the convert bench's post script |
+| tools/gmid | gm/Id table package in Tcl, its sweep and the comparator sizing script |
+| signoff | the configuration, the locked limits and the pending list |
+| tests | unit tests, with their inputs in tests/cases |
+| doc | design review and design notes |
+
+## Building and testing
+
+The build needs the tools of the chip machine image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Tcl 8.6 with tcltest, Python 3 and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command. `signoff` is a tool the project needs but does not contain, and only `SIGNOFF PASS`, the last line of its run, means signed off.
+
+```
+make            # gm/Id tables, netlists and the d_cosim library under build/
+make test       # unit tests
+make check      # the test command: unit tests, then signoff run on each configuration in signoff/
+```
+
+`make check` is what CI runs (`.ci/run`). A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`.
+
+`make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables.

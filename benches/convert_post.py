@@ -3,10 +3,13 @@
 
 import math
 import os
+import re
 import sys
 from fractions import Fraction
 
 CODES_FILE = "convert_codes.txt"
+LOG_FILE = "run.log"
+RUN_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 FULL_CODES = 1024
 IDEAL_SLOPE = 512.0  # codes per volt, 1024 codes over 2.0 V
 DITHERS = (Fraction(-3, 8), Fraction(-1, 8), Fraction(1, 8), Fraction(3, 8))
@@ -92,26 +95,53 @@ def dc_error(levels):
     }
 
 
-def codes_path(arguments):
+def run_time(path):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            found = RUN_TIME.findall(handle.read())
+    except OSError as error:
+        raise CodesError(f"cannot read {path}: {error}") from None
+    if len(found) != 1:
+        raise CodesError(f"{path} holds {len(found)} analysis times, not one")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise CodesError(f"{path}: analysis time '{found[0]}' is not a number") from None
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise CodesError(f"{path}: analysis time {found[0]} s is not a positive number")
+    return seconds
+
+
+def paths(arguments):
+    """The codes file and the deck's log. Under sign-off both lie in SIGNOFF_DIR; by hand the log is optional."""
+    log = None
+    if arguments[:1] == ["--log"]:
+        if len(arguments) < 2:
+            raise CodesError("usage: convert_post.py [--log run.log] [convert_codes.txt]")
+        log, arguments = arguments[1], arguments[2:]
     if len(arguments) > 1:
-        raise CodesError("usage: convert_post.py [convert_codes.txt]")
+        raise CodesError("usage: convert_post.py [--log run.log] [convert_codes.txt]")
     if arguments:
-        return arguments[0]
+        return arguments[0], log
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise CodesError("no file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, CODES_FILE)
+    return os.path.join(folder, CODES_FILE), log or os.path.join(folder, LOG_FILE)
 
 
 def main(arguments):
     try:
-        figures = dc_error(read_codes(codes_path(arguments)))
+        codes, log = paths(arguments)
+        figures = dc_error(read_codes(codes))
+        seconds = run_time(log) if log else None
     except CodesError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
     print(f"max_error_lsb = {figures['max_error_lsb']:.12g}")
     print(f"gain_error_pct = {figures['gain_error_pct']:.12g}")
     print(f"levels = {figures['levels']}")
+    if seconds is not None:
+        print(f"run_time_s = {seconds:.6g}")
     return 0
 
 

@@ -86,15 +86,20 @@ let error_late = abs(late - final)
 if step_start = -1 or settled = -1 or final = -1 or early = -1 or late = -1
   echo "dac_settling: a measure failed"
 else
-  if step < 0.4 or error_late >= error_early
+  if step < 0.4 or error_late > error_early
     echo "dac_settling: no clean step (step $&step V)"
   else
     let settle_error_lsb = abs(settled - final) / lsb
-    let tau_ns = 10 / ln(error_early / error_late)
     let step_v = step
     echo "settle_error_lsb = $&settle_error_lsb"
-    echo "tau_ns = $&tau_ns"
     echo "step_v = $&step_v"
+    * a step that has fully settled by 115 ns leaves no time constant to measure
+    if error_late > 0
+      let tau_ns = 10 / ln(error_early / error_late)
+      echo "tau_ns = $&tau_ns"
+    else
+      echo "dac_settling: settled to the solver's precision within 15 ns"
+    end
   end
 end
 .endc

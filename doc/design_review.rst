@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by readers who took no part in it. They worked concrete cases through it and reported only faults they could show. Every fault below was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised two more cases, which were then checked by simulation on the first-cut circuits.
+The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits.
 
 Findings
 --------
@@ -76,15 +76,42 @@ Cases from the second reading
    * - 10
      - No row saw incomplete settling of the large bits. With the array's time constant at twice the budget, the 256-unit step at cycle 7 still lacks 4.6 LSB, an input near the centre of code 764 lands on 768, and no later bit can correct it. None of the eight DC inputs lies near codes 256, 512 or 768, so every row would pass.
      - serious
-     - @CASE10@
-     - @CASE10_TEST@
+     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. Conversions next to codes 256, 512 and 768 on transistors and a settling term in the model are not built yet (listed in signoff/pending).
+     - ``dac_settling`` at every corner, row ``msb_settling``.
    * - 11
      - Sampler bodies tied to the input couple a moving input onto the held top plates through the junctions (about 5 LSB between the first and last decisions), and forward-bias them at 100 C.
      - serious
      - The sampler's bodies sit on the rails (nfet on vss, pfet on vdd), never on the input, so nothing that moves with the input touches a held top plate through a junction.
-     - ``sampler`` bench at every corner prints ``hold_drift_lsb``, the change of the held value between cycles 6 and 15 with the input still moving.
+     - ``sampler`` bench at every corner, project row ``hold_drift`` (at most 0.1 LSB), the change of the held value between cycles 6 and 15 with the input still moving.
 
 Design failures met on the way
 ------------------------------
 
-@FAILURES@
+Each note gives what failed, why, and what was changed. The runs named are schematic simulations at tt unless another corner is given.
+
+Comparator memory
+   With the set-reset latch's NAND inputs on the StrongARM nodes, a +1 mV input after -100 mV came out negative in ``comparator_delay``. The NAND whose output was about to switch loaded its latch node through its Miller capacitance, and which NAND that was depended on the previous decision. An inverter pair now buffers each latch node, so both nodes see the same load whatever the latch holds. The bench then gave 0.53 ns at tt.
+
+Time step too small at the latch clock edges
+   At ss_hot the trapezoidal method stopped with "timestep too small" at a falling latch clock edge. The benches use Gear integration, which ran at every corner.
+
+Sampler charge injection bows the transfer curve
+   The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow. A sampler-only run of the held error against the input showed the cause: the pfet's channel charge sets the injection, and the injection has a kink where the pfet turns on near 0.65 V. Its differential part alone predicts the measured bow to within 0.2 LSB at every level. The pfet is now 50 um, and ``convert`` at tt gives 0.50 LSB. The cost is a time constant spread of 1.44 ns at ss_cold (``sampler`` bench), against the 0.6 ns budget that protects the model's SNDR. This budget stays open until the sampler gets injection cancellation.
+
+Convert bench run time
+   The first ``convert`` run took 30 minutes at tt. Its 0.1 ns print step also capped ngspice's largest time step at 0.1 ns. A 5 ns largest step moved no settled top-plate voltage by more than 4 uV over a conversion, and with the KLU solver the bench runs several times faster.
+
+d_cosim output width
+   The d_cosim shim reads each output bit with a 32-bit shift, so bits above 31 of the output vector were lost. The wrapper now carries 32 bits and up_p is made in SPICE from up_n through an inverting bridge, which also keeps the pair free of skew.
+
+d_cosim library name and start-up state
+   ``vlnggen`` names its library after the first ``.v`` argument and exits 0 when Verilator fails, so the build links the wrapper as a ``.v`` file and checks the result and its port map. Verilator starts every register at zero and sees no reset edge, so every register of the logic resets to zero, which puts the outputs in the reset state from the first time step.
+
+d_cosim library not found
+   A hand run of ``convert`` with ``$ROOT`` left unexpanded in the logic's subcircuit loaded no library, and the logic's outputs sat at zero for the whole run. ngspice reports this only as a message. Under sign-off the path is expanded, and a message of that kind voids the run.
+
+Driver widths as subcircuit parameters
+   xschem writes no parameters on the ``.subckt`` line of the top cell, and parameter names such as ``wp`` clashed with names inside the kit's models. The driver is netlisted through a wrapper that places its symbol, and its parameters are named ``wrefp``, ``wrefn``, ``wcmp`` and ``wcmn``.
+
+Comparator headroom
+   The headroom target (pair VGS plus tail VDS,sat at most 0.75 V at ss_cold) is missed on the tables, at 0.782 V. The operating point at ss_cold shows the pair's VGS at 0.68 V and the tail's VDS at 0.215 V, so the tail keeps about 0.13 V above its VDS,sat. The tail also carries about 36 uA rather than 40 uA, because its VDS is lower than the diode's. The gain still exceeds 7.6 at every corner.

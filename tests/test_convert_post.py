@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -63,6 +64,7 @@ class Measures(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "convert_codes.txt"), "w") as handle:
                 handle.write("\n".join(lines) + "\n")
+            shutil.copy(os.path.join(CASES, "run_log.txt"), os.path.join(folder, "run.log"))
             values = self.measure(folder=folder)
         self.assertLess(values["max_error_lsb"], 0.25)
         self.assertAlmostEqual(values["gain_error_pct"], 0.0, delta=0.01)
@@ -79,12 +81,20 @@ class Measures(unittest.TestCase):
 
     def test_run_folder(self):
         with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(CASES, "bow_last.txt")) as source:
-                text = source.read()
-            with open(os.path.join(folder, "convert_codes.txt"), "w") as handle:
-                handle.write(text)
+            shutil.copy(os.path.join(CASES, "bow_last.txt"), os.path.join(folder, "convert_codes.txt"))
+            shutil.copy(os.path.join(CASES, "run_log.txt"), os.path.join(folder, "run.log"))
             values = self.measure(folder=folder)
         self.assertAlmostEqual(values["max_error_lsb"], 0.75, delta=1e-9)
+        self.assertAlmostEqual(values["run_time_s"], 312.25, delta=1e-9)
+
+    def test_log_by_hand(self):
+        values = self.measure("--log", os.path.join(CASES, "run_log.txt"), os.path.join(CASES, "bow_first.txt"))
+        self.assertAlmostEqual(values["run_time_s"], 312.25, delta=1e-9)
+        self.assertAlmostEqual(values["max_error_lsb"], 0.75, delta=1e-9)
+
+    def test_no_log_by_hand(self):
+        values = self.measure(os.path.join(CASES, "bow_first.txt"))
+        self.assertNotIn("run_time_s", values)
 
 
 class Refusals(unittest.TestCase):
@@ -119,6 +129,16 @@ class Refusals(unittest.TestCase):
     def test_missing_in_run_folder(self):
         with tempfile.TemporaryDirectory() as folder:
             self.refuse(folder=folder, message="cannot read")
+
+    def test_run_folder_without_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(CASES, "bow_last.txt"), os.path.join(folder, "convert_codes.txt"))
+            self.refuse(folder=folder, message="cannot read")
+
+    def test_bad_logs(self):
+        for name, message in (("run_log_no_time.txt", "0 analysis times"), ("run_log_two_times.txt", "2 analysis times")):
+            with self.subTest(name=name):
+                self.refuse("--log", os.path.join(CASES, name), os.path.join(CASES, "bow_first.txt"), message=message)
 
     def test_no_file_named(self):
         self.refuse(message="SIGNOFF_DIR")

@@ -7,14 +7,15 @@ E {}
 T {Gate buffer} -360 -360 0 0 0.4 0.4 {}
 T {Switch} 120 -360 0 0 0.4 0.4 {}
 T {Estimated wire loads} 480 -360 0 0 0.4 0.4 {}
-T {4/8 um pair drives the 0.6 pF pfet gate
+T {4/8 um pair drives the pfet gate
 with edges near 0.3 ns, to keep the
 sampling instant nearly input-independent} -560 -60 0 0 0.25 0.25 {}
-T {LVT pair with bodies on the rails. At ss_cold both
-devices are weak near 0.9 V, so 40/200 um is what keeps
-the track time constant within 0.6 ns over 0.4 to 1.4 V.
-pfet_01v8_lvt needs L >= 0.35 um, and its channel charge
-is most of the injection. out is on the smaller drains.} 120 -60 0 0 0.25 0.25 {}
+T {LVT pair with bodies on the rails. The pfet's channel
+charge sets the injection, whose kink where the pfet
+turns on bows the transfer curve, so the pfet is kept
+at 50 um: the differential bow is then 0.4 LSB at tt,
+against 2 LSB at 200 um. pfet_01v8_lvt needs L >= 0.35 um.
+out is on the smaller drains.} 120 -60 0 0 0.25 0.25 {}
 N -280 -220 -280 -150 {lab=gate_p}
 N -320 -250 -320 -120 {lab=sample}
 N 0 -220 0 -150 {lab=gate_n}
@@ -83,8 +84,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -250 0 0 {name=M5
 L=0.35
-W=200
-nf=40
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

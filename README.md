@@ -17,7 +17,33 @@ The input is sampled on the top plates of two binary arrays of 512 MIM units eac
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/jurvane.toml` as `make check` runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.40 mV | tt, 30 fixed-seed mismatch samples | schematic |
+| Decision time at 1 mV overdrive | at most 10 ns | 0.74 ns | ss_hot | schematic |
+| Comparator input noise (estimate) | at most 0.4 mV rms | 0.23 mV | ff_hot | schematic, .noise of the preamplifier plus a latch estimate |
+| DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.50 LSB | tt | schematic, whole converter |
+| DC error of eight inputs after an end-point fit | at most 2 LSB | 0.74 LSB | ff_hot | schematic, whole converter |
+| End-point gain error | reported | 2.8 to 4.8 % | ss_cold to ff_hot | schematic, whole converter |
+| Power from the supply and references at 1 MS/s | at most 300 uW | 72 uW | tt | schematic, whole converter |
+| SNDR near Nyquist | at least 56 dB (stretch 58 dB) | not measured | | the model is not built yet |
+| Model against transistor codes | at most 1 LSB | not measured | | the model is not built yet |
+| Logic bench, reset, flow slack and routing | | not measured | | not built yet |
+| Comparator area | reported | not measured | | the comparator is not drawn yet |
+
+The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. The convert bench takes 520 to 590 s of analysis time a corner on one thread (its `run_time_s` figure, from the same run). Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
+
+Figures of our own, from the same run:
+
+| Figure | Result | Where |
+|---|---|---|
+| 256-unit step, distance from final value 28 ns after release (row, at most 0.25 LSB) | 0.0006 LSB, time constant 2.3 ns | ss_cold |
+| Held top plate, change between cycles 6 and 15 with a moving input (row, at most 0.1 LSB) | 0.002 LSB | ff_hot |
+| Sampler time constant spread over 0.4 to 1.4 V (budget 0.6 ns, stretch) | 0.59 to 1.44 ns, missed at three corners | ss_cold |
+| Sampler tracking of a near-Nyquist sine after offset, gain and delay (stretch) | 0.49 to 1.74 LSB | ss_cold |
+| Preamplifier gain, output common mode | 7.7 to 11.1, 1.14 to 1.45 V | ff_hot, ss_hot |
 
 ## Ports
 

@@ -96,7 +96,7 @@ Time step too small at the latch clock edges
    At ss_hot the trapezoidal method stopped with "timestep too small" at a falling latch clock edge. The benches use Gear integration, which ran at every corner.
 
 Sampler charge injection bows the transfer curve
-   The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow. A sampler-only run of the held error against the input showed the cause: the pfet's channel charge sets the injection, and the injection has a kink where the pfet turns on near 0.65 V. Its differential part alone predicts the measured bow to within 0.2 LSB at every level. The pfet is now 50 um, and ``convert`` at tt gives 0.50 LSB. The cost is a time constant spread of 1.44 ns at ss_cold (``sampler`` bench), against the 0.6 ns budget that protects the model's SNDR. This budget stays open until the sampler gets injection cancellation.
+   The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow. A sampler-only run of the held error against the input showed the cause: the pfet's channel charge sets the injection, and the injection has a kink where the pfet turns on near 0.65 V. Its differential part alone predicts the measured bow to within 0.25 LSB at every level. The pfet is now 50 um, and ``convert`` at tt gives 0.50 LSB. The cost is a time constant spread of 1.44 ns at ss_cold (``sampler`` bench), against the 0.6 ns budget that protects the model's SNDR. This budget stays open until the sampler gets injection cancellation.
 
 Convert bench run time
    The first ``convert`` run took 30 minutes at tt. Its 0.1 ns print step also capped ngspice's largest time step at 0.1 ns. A 5 ns largest step moved no settled top-plate voltage by more than 4 uV over a conversion, and with the KLU solver the bench runs several times faster.

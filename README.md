@@ -44,6 +44,7 @@ Figures of our own, from the same run:
 | Sampler time constant spread over 0.4 to 1.4 V (budget 0.6 ns, stretch) | 0.59 to 1.44 ns, missed at three corners | ss_cold |
 | Sampler tracking of a near-Nyquist sine after offset, gain and delay (stretch) | 0.49 to 1.74 LSB | ss_cold |
 | Preamplifier gain, output common mode | 7.7 to 11.1, 1.14 to 1.45 V | ff_hot, ss_hot |
+| Top-plate common mode at the comparator's decisions | 0.894 to 0.897 V | all corners |
 
 ## Ports
 

@@ -78,7 +78,7 @@ cdata1 data1 vss 2f
 cdata0 data0 vss 2f
 cvalid valid vss 2f
 
-* KLU runs this deck about twice as fast as the default solver
+* KLU runs this deck faster than the default solver
 .option method=gear klu
 .csparam half={vdd/2}
 .csparam supply={vdd}

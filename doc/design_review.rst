@@ -76,7 +76,7 @@ Cases from the second reading
    * - 10
      - No row saw incomplete settling of the large bits. With the array's time constant at twice the budget, the 256-unit step at cycle 7 still lacks 4.6 LSB, an input near the centre of code 764 lands on 768, and no later bit can correct it. None of the eight DC inputs lies near codes 256, 512 or 768, so every row would pass.
      - serious
-     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. Conversions next to codes 256, 512 and 768 on transistors and a settling term in the model are not built yet (listed in signoff/pending).
+     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold (schematic, ``make check``) gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. Conversions next to codes 256, 512 and 768 on transistors and a settling term in the model are not built yet (listed in signoff/pending).
      - ``dac_settling`` at every corner, row ``msb_settling``.
    * - 11
      - Sampler bodies tied to the input couple a moving input onto the held top plates through the junctions (about 5 LSB between the first and last decisions), and forward-bias them at 100 C.
@@ -99,7 +99,7 @@ Sampler charge injection bows the transfer curve
    The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow. A sampler-only run of the held error against the input showed the cause: the pfet's channel charge sets the injection, and the injection has a kink where the pfet turns on near 0.65 V. Its differential part alone predicts the measured bow to within 0.25 LSB at every level. The pfet is now 50 um, and ``convert`` at tt gives 0.50 LSB. The cost is a time constant spread of 1.44 ns at ss_cold (``sampler`` bench), against the 0.6 ns budget that protects the model's SNDR. This budget stays open until the sampler gets injection cancellation.
 
 Convert bench run time
-   The first ``convert`` run took 30 minutes at tt. Its 0.1 ns print step also capped ngspice's largest time step at 0.1 ns. A 5 ns largest step moved no settled top-plate voltage by more than 4 uV over a conversion, and with the KLU solver the bench runs several times faster.
+   The first ``convert`` run took 30 minutes at tt, because its 0.1 ns print step also capped ngspice's largest time step at 0.1 ns. A 5 ns largest step moved no settled top-plate voltage by more than 4 uV over one conversion. With that step and the KLU solver, the bench takes 520 to 590 s of analysis time a corner in ``make check``.
 
 d_cosim output width
    The d_cosim shim reads each output bit with a 32-bit shift, so bits above 31 of the output vector were lost. The wrapper now carries 32 bits and up_p is made in SPICE from up_n through an inverting bridge, which also keeps the pair free of skew.

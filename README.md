@@ -84,4 +84,4 @@ make check      # the test command: unit tests, then signoff run on each configu
 
 `make check` is what CI runs (`.ci/run`). A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`.
 
-`make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables.
+`make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables, with the rule behind each choice. It exits 1 while a target is missed on the tables, as the headroom and mirror-ratio targets are now (see Design review, section Design failures met on the way).

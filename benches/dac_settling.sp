@@ -2,6 +2,7 @@ DAC settling after the bit 8 release, both sides
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/sampler.spice
 .include build/netlist/dac_driver.spice
+.include spice/dac_drivers.spice
 .include spice/cdac.spice
 
 .param vdd=1.8 vrefp=1.4 vcm=0.9 vrefn=0.4 ibias=10u
@@ -40,25 +41,11 @@ xsamplern vdd 0 inn topn sample sampler
 xarrayp topp botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm 0 cdac
 xarrayn topn botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm 0 cdac
 
-* drivers, widths in um (bit: wrefp wrefn wcmp wcmn)
-xdriverp8 vdd 0 hold8 upp8 vrefp vcm vrefn botp8 dac_driver wrefp=16 wrefn=8 wcmp=24 wcmn=12
-xdriverp7 vdd 0 hold upp vrefp vcm vrefn botp7 dac_driver wrefp=8 wrefn=4 wcmp=12 wcmn=6
-xdriverp6 vdd 0 hold upp vrefp vcm vrefn botp6 dac_driver wrefp=4 wrefn=2 wcmp=6 wcmn=3
-xdriverp5 vdd 0 hold upp vrefp vcm vrefn botp5 dac_driver wrefp=2 wrefn=1 wcmp=3 wcmn=1.5
-xdriverp4 vdd 0 hold upp vrefp vcm vrefn botp4 dac_driver wrefp=1 wrefn=0.5 wcmp=1.5 wcmn=0.75
-xdriverp3 vdd 0 hold upp vrefp vcm vrefn botp3 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdriverp2 vdd 0 hold upp vrefp vcm vrefn botp2 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdriverp1 vdd 0 hold upp vrefp vcm vrefn botp1 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdriverp0 vdd 0 hold upp vrefp vcm vrefn botp0 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdrivern8 vdd 0 hold8 upn8 vrefp vcm vrefn botn8 dac_driver wrefp=16 wrefn=8 wcmp=24 wcmn=12
-xdrivern7 vdd 0 hold upn vrefp vcm vrefn botn7 dac_driver wrefp=8 wrefn=4 wcmp=12 wcmn=6
-xdrivern6 vdd 0 hold upn vrefp vcm vrefn botn6 dac_driver wrefp=4 wrefn=2 wcmp=6 wcmn=3
-xdrivern5 vdd 0 hold upn vrefp vcm vrefn botn5 dac_driver wrefp=2 wrefn=1 wcmp=3 wcmn=1.5
-xdrivern4 vdd 0 hold upn vrefp vcm vrefn botn4 dac_driver wrefp=1 wrefn=0.5 wcmp=1.5 wcmn=0.75
-xdrivern3 vdd 0 hold upn vrefp vcm vrefn botn3 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdrivern2 vdd 0 hold upn vrefp vcm vrefn botn2 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdrivern1 vdd 0 hold upn vrefp vcm vrefn botn1 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdrivern0 vdd 0 hold upn vrefp vcm vrefn botn0 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
+* drivers, with bit 8 released
+xdriversp vdd 0 hold8 hold hold hold hold hold hold hold hold upp8 upp upp upp upp upp upp upp upp vrefp vcm vrefn
++ botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 dac_drivers
+xdriversn vdd 0 hold8 hold hold hold hold hold hold hold hold upn8 upn upn upn upn upn upn upn upn vrefp vcm vrefn
++ botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 dac_drivers
 
 .control
 set num_threads=1

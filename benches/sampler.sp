@@ -2,6 +2,7 @@ Sampler tracking and hold on a near-Nyquist sine, one side
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/sampler.spice
 .include build/netlist/dac_driver.spice
+.include spice/dac_drivers.spice
 .include spice/cdac.spice
 
 .param vdd=1.8 vrefp=1.4 vcm=0.9 vrefn=0.4 ibias=10u
@@ -33,15 +34,8 @@ vhold hold 0 {vdd}
 vup up 0 0
 xsampler vdd 0 in top sample sampler
 xarray top bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vcm 0 cdac
-xdriver8 vdd 0 hold up vrefp vcm vrefn bot8 dac_driver wrefp=16 wrefn=8 wcmp=24 wcmn=12
-xdriver7 vdd 0 hold up vrefp vcm vrefn bot7 dac_driver wrefp=8 wrefn=4 wcmp=12 wcmn=6
-xdriver6 vdd 0 hold up vrefp vcm vrefn bot6 dac_driver wrefp=4 wrefn=2 wcmp=6 wcmn=3
-xdriver5 vdd 0 hold up vrefp vcm vrefn bot5 dac_driver wrefp=2 wrefn=1 wcmp=3 wcmn=1.5
-xdriver4 vdd 0 hold up vrefp vcm vrefn bot4 dac_driver wrefp=1 wrefn=0.5 wcmp=1.5 wcmn=0.75
-xdriver3 vdd 0 hold up vrefp vcm vrefn bot3 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdriver2 vdd 0 hold up vrefp vcm vrefn bot2 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdriver1 vdd 0 hold up vrefp vcm vrefn bot1 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
-xdriver0 vdd 0 hold up vrefp vcm vrefn bot0 dac_driver wrefp=1 wrefn=0.5 wcmp=1 wcmn=0.5
+xdrivers vdd 0 hold hold hold hold hold hold hold hold hold up up up up up up up up up vrefp vcm vrefn
++ bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dac_drivers
 
 .control
 set num_threads=1

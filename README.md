@@ -64,7 +64,7 @@ Figures of our own, from the same run:
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells: comparator, sampler, dac_driver |
-| spice | top level (jurvane), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
+| spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic in SystemVerilog and its Verilator wrapper for d_cosim |
 | benches | ngspice decks and the convert bench's post script |
 | tools/gmid | gm/Id table package in Tcl, its sweep and the comparator sizing script |

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Front-end linearity from the residue bench's settled top plates (residue_levels.txt)."""
+
+import math
+import os
+import sys
+
+LEVELS_FILE = "residue_levels.txt"
+FULL_CODES = 1024
+LSB = 2.0 / FULL_CODES
+
+
+class ResidueError(Exception):
+    pass
+
+
+def ideal_code(level):
+    return min(FULL_CODES - 1, max(0, math.floor(level / LSB + FULL_CODES / 2)))
+
+
+def dac_voltage(code):
+    # Bits 9 to 1 each move one capacitor by +-1/2 of its share of 2 V. Bit 0
+    # moves nothing, so codes 2n and 2n + 1 share one DAC level.
+    return (2 * (code >> 1) - (FULL_CODES // 2 - 1)) * LSB
+
+
+def read_levels(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ResidueError(f"cannot read {path}: {error}") from None
+
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        where = f"{path}:{number}"
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split()
+        if len(words) != 3:
+            raise ResidueError(f"{where}: expected 'level_v code residue_v', got {len(words)} fields")
+        try:
+            level, code_value, residue = (float(word) for word in words)
+        except ValueError:
+            raise ResidueError(f"{where}: not a number in '{text}'") from None
+        if not all(math.isfinite(value) for value in (level, code_value, residue)):
+            raise ResidueError(f"{where}: not a finite number in '{text}'")
+        if code_value != int(code_value):
+            raise ResidueError(f"{where}: code {words[1]} is not an integer")
+        code = int(code_value)
+        if code != ideal_code(level):
+            raise ResidueError(f"{where}: code {code} is not the ideal code {ideal_code(level)} of {level} V")
+        rows.append((level, code, residue))
+
+    if len(rows) < 3:
+        raise ResidueError(f"{path} holds {len(rows)} levels, at least 3 are needed")
+    levels = [row[0] for row in rows]
+    if len(set(levels)) != len(levels):
+        raise ResidueError(f"{path} gives a level twice")
+    return rows
+
+
+def linearity(rows):
+    """Error against the ideal residue, less the end-point line through the lowest and highest level."""
+    errors = sorted((level, residue - (level - dac_voltage(code))) for level, code, residue in rows)
+    (first_level, first_error), (last_level, last_error) = errors[0], errors[-1]
+    slope = (last_error - first_error) / (last_level - first_level)
+    deviations = [error - first_error - slope * (level - first_level) for level, error in errors]
+    return {
+        "residue_error_lsb": max(abs(deviation) for deviation in deviations) / LSB,
+        "residue_gain_pct": slope * 100.0,
+        "residue_levels": len(errors),
+        "deviations_lsb": [(level, deviation / LSB) for (level, _), deviation in zip(errors, deviations)],
+    }
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: residue_post.py [residue_levels.txt]", file=sys.stderr)
+        return 1
+    if arguments:
+        path = arguments[0]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], LEVELS_FILE)
+    else:
+        print("residue_post: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = linearity(read_levels(path))
+    except ResidueError as error:
+        print(f"residue_post: {error}", file=sys.stderr)
+        return 1
+    print(f"residue_error_lsb = {figures['residue_error_lsb']:.12g}")
+    print(f"residue_gain_pct = {figures['residue_gain_pct']:.12g}")
+    print(f"residue_levels = {figures['residue_levels']}")
+    print("deviation at each level: " + ", ".join(f"{level:+.3f} V {value:+.3f} LSB" for level, value in figures["deviations_lsb"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

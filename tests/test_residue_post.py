@@ -1,0 +1,120 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "residue_post.py")
+CASES = os.path.join(ROOT, "tests", "cases", "residue")
+
+LSB = 2.0 / 1024
+LEVELS = [-0.947, -0.781, -0.602, -0.433, -0.251, -0.069, 0.118, 0.287, 0.466, 0.659, 0.941]
+
+
+def ideal_code(level):
+    return min(1023, max(0, math.floor(level / LSB + 512)))
+
+
+def ideal_residue(level):
+    code = ideal_code(level)
+    return level - (2 * (code >> 1) - 511) * LSB
+
+
+def run(*arguments, folder=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = folder
+    return subprocess.run(
+        [sys.executable, SCRIPT, *arguments],
+        capture_output=True, text=True, cwd=ROOT, env=environment,
+    )
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals:
+            values[name] = float(number)
+    return values
+
+
+class Measures(unittest.TestCase):
+
+    def measure_rows(self, rows):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "residue_levels.txt")
+            with open(path, "w", encoding="ascii") as handle:
+                handle.write("# level_v code residue_v\n")
+                for level, residue in rows:
+                    handle.write(f"{level!r} {ideal_code(level)} {residue!r}\n")
+            result = run(folder=folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stderr, "")
+        return figures(result)
+
+    def test_ideal_quantizer_reads_zero(self):
+        # The ideal residue alone swings by +-1/2 LSB with the parity of the code.
+        swings = [ideal_residue(level) / LSB for level in LEVELS]
+        self.assertGreater(max(swings) - min(swings), 0.8)
+        values = self.measure_rows([(level, ideal_residue(level)) for level in LEVELS])
+        self.assertAlmostEqual(values["residue_error_lsb"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(values["residue_gain_pct"], 0.0, delta=1e-6)
+        self.assertEqual(values["residue_levels"], len(LEVELS))
+
+    def test_known_cubic_both_orders(self):
+        # Error 4 mV/V3 times v cubed. The end-point line through +-0.9 V has a
+        # slope of 3.24 mV/V, so -0.5 V sits 1.12 mV above it (0.57344 LSB) and
+        # 0.6 V sits 1.08 mV below it.
+        levels = [-0.9, -0.5, 0.2, 0.6, 0.9]
+        rows = [(level, ideal_residue(level) + 0.004 * level ** 3) for level in levels]
+        for order in (rows, rows[::-1]):
+            with self.subTest(first=order[0][0]):
+                values = self.measure_rows(order)
+                self.assertAlmostEqual(values["residue_error_lsb"], 0.00112 / LSB, delta=1e-6)
+                self.assertAlmostEqual(values["residue_gain_pct"], 0.324, delta=1e-6)
+
+    def test_worst_deviation_of_either_sign(self):
+        # 0.3 LSB down at -0.2 V and 0.5 LSB up at 0.4 V, then the other way round
+        for low, high in ((-0.3, 0.5), (0.5, -0.3)):
+            with self.subTest(low=low, high=high):
+                rows = [(-0.9, ideal_residue(-0.9)), (-0.2, ideal_residue(-0.2) + low * LSB),
+                        (0.4, ideal_residue(0.4) + high * LSB), (0.9, ideal_residue(0.9))]
+                values = self.measure_rows(rows)
+                self.assertAlmostEqual(values["residue_error_lsb"], 0.5, delta=1e-6)
+
+    def test_straight_line_reads_zero(self):
+        rows = [(level, ideal_residue(level) + 0.001 + 0.03 * level) for level in LEVELS]
+        values = self.measure_rows(rows)
+        self.assertAlmostEqual(values["residue_error_lsb"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(values["residue_gain_pct"], 3.0, delta=1e-6)
+
+
+class Refusals(unittest.TestCase):
+
+    def test_bad_files_fail(self):
+        for name in ("garbled_number.txt", "missing_field.txt", "wrong_code.txt",
+                     "repeated_level.txt", "two_levels.txt", "empty.txt", "not_finite.txt"):
+            with self.subTest(name=name):
+                result = run(os.path.join(CASES, name))
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
+                self.assertIn("residue_post:", result.stderr)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(folder=folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_no_folder_fails(self):
+        result = run()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_DIR", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -115,3 +115,6 @@ Driver widths as subcircuit parameters
 
 Comparator headroom
    The headroom target (pair VGS plus tail VDS,sat at most 0.75 V at ss_cold) is missed on the tables, at 0.782 V. The operating point at ss_cold shows the pair's VGS at 0.68 V and the tail's VDS at 0.215 V, so the tail keeps about 0.13 V above its VDS,sat. The tail also carries about 36 uA rather than 40 uA, because its VDS is lower than the diode's. The gain still exceeds 7.6 at every corner.
+
+gm/Id table points from below the pfet's peak
+   The sweep took each gm/Id value at the highest VGS that reached it. The pfet_01v8's gm/Id peaks (about 15 at |VGS| 0.6 V for L = 0.15 at tt), dips, and rises again towards VGS 0, so values above the peak were taken from that side. The tt table held gm/Id 16 to 23 at |VGS| down to 0.02 V and id_w down to 3e-11 A/um, and the ff_hot table had such a point at gm/Id 12. Because the current still fell with gm/Id, the tables loaded and queries there returned values without an error. Each row now ends at its first peak coming down from strong inversion, and the points beyond it are written as not reached (``-``). A query or inverse that needs one of them fails like a query off the grid, and ``make test`` checks every stored point against the sweep data. The pfet rows now end at gm/Id 15 to 18 at tt, pair, tail and ss_cold, because long devices show a shoulder near gm/Id 17 that also counts as a peak, and at 11 to 12 for L = 0.15 and 0.18 at the hot corners. No nfet value and no comparator size changed.

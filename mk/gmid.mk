@@ -5,9 +5,9 @@ GMID_CONTEXTS := tt pair tail ss_cold ss_hot ff_hot
 GMID_TABLES := $(foreach context,$(GMID_CONTEXTS),$(GMID_DIR)/nfet_01v8_$(context).gmid $(GMID_DIR)/pfet_01v8_$(context).gmid)
 
 BUILD_TARGETS += gmid-tables
-TEST_TARGETS += gmid-test convert-post-test
+TEST_TARGETS += gmid-test gmid-table-check convert-post-test
 
-.PHONY: gmid-tables gmid-test comparator-sizing convert-post-test
+.PHONY: gmid-tables gmid-test gmid-table-check comparator-sizing convert-post-test
 
 gmid-tables: $(GMID_TABLES)
 
@@ -22,6 +22,10 @@ comparator-sizing: $(GMID_TABLES) tools/gmid/size_comparator.tcl
 
 gmid-test:
 	$(TCLSH) tests/gmid.test
+
+# Every stored point must lie on the strong-inversion side of the sweep data.
+gmid-table-check: $(GMID_TABLES) tools/gmid/check_tables.tcl
+	$(TCLSH) tools/gmid/check_tables.tcl $(GMID_TABLES)
 
 convert-post-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_convert_post.py'

@@ -4,8 +4,9 @@ package require Tcl 8.6
 package provide gmid 1.0
 
 namespace eval gmid {
-    namespace export load lookup id_w gm_gds ft vdsat vgs gmid_from_id_w header
+    namespace export load lookup id_w gm_gds ft vdsat vgs gmid_from_id_w reach header
     variable fields {id_w gm_gds ft vdsat vgs}
+    variable unreached -
     variable header_keys {device context corner temp vds vsb width axes gmid l}
     variable tables
     array set tables {}
@@ -56,11 +57,17 @@ proc gmid::SameValues {a b} {
 
 # Reading
 
+# A row holds one value per gm/Id of the axis. A point that the sweep did not
+# reach on the strong-inversion side of the device's first gm/Id peak is
+# written as "-". Such points may only end a row, must sit at the same places
+# in every field, and leave at least two values in the row. A table that
+# breaks these rules is refused as garbled.
 proc gmid::load {path} {
     variable fields
     variable header_keys
     variable tables
     variable count
+    variable unreached
 
     if {[catch {open $path r} channel]} {
         Fail FILE "cannot read gm/Id table $path: $channel"
@@ -176,6 +183,7 @@ proc gmid::load {path} {
     # Grids
 
     set grids [dict create]
+    set reach {}
     foreach field $fields {
         set rows [dict get $data $field]
         set labels {}
@@ -211,8 +219,26 @@ proc gmid::load {path} {
                 Fail SYNTAX "$where: row labelled $label where L = $length is due"
             }
             set values {}
-            foreach word [lrange [lindex $row 1] 1 end] {
+            set reached 0
+            foreach word [lrange [lindex $row 1] 1 end] gm_id $gmid_axis {
+                if {$word eq $unreached} {
+                    lappend values $unreached
+                    continue
+                }
+                if {[llength $values] > $reached} {
+                    Fail SYNTAX "$where: a value at gm/Id $gm_id follows a point that was not reached"
+                }
                 lappend values [Number $word $where]
+                incr reached
+            }
+            if {$reached < 2} {
+                Fail SYNTAX "$where: row reaches $reached of its points, at least 2 are needed"
+            }
+            if {$field eq [lindex $fields 0]} {
+                lappend reach $reached
+            } elseif {$reached != [lindex $reach [llength $grid]]} {
+                Fail SYNTAX "$where: field $field reaches $reached points at L = $length,\
+                    [lindex $fields 0] reaches [lindex $reach [llength $grid]]"
             }
             lappend grid $values
         }
@@ -220,8 +246,8 @@ proc gmid::load {path} {
     }
 
     # Current density must fall as gm/Id rises, or the inverse is ambiguous.
-    foreach length $l_axis values [dict get $grids id_w] {
-        for {set i 1} {$i < $columns} {incr i} {
+    foreach length $l_axis values [dict get $grids id_w] reached $reach {
+        for {set i 1} {$i < $reached} {incr i} {
             set previous [lindex $values [expr {$i - 1}]]
             if {[lindex $values $i] >= $previous} {
                 Fail MONOTONE "$path: id_w is not monotone in gm/Id at L = $length\
@@ -276,29 +302,69 @@ proc gmid::Bracket {axis value name path} {
     return [list $i [expr {($value - $low) / ($high - $low)}]]
 }
 
-# One row over the gm/Id axis, interpolated along L.
+# One row over the gm/Id axis, interpolated along L. A row on the L grid is
+# taken alone, so the points its neighbour did not reach do not matter there.
 proc gmid::Row {table field length} {
+    variable unreached
     set l_axis [dict get $table header l]
     lassign [Bracket $l_axis $length L [dict get $table path]] j t
     set grid [dict get $table grids $field]
+    if {$t == 0.0} {
+        return [lindex $grid $j]
+    }
+    if {$t == 1.0} {
+        return [lindex $grid [expr {$j + 1}]]
+    }
     set row {}
     foreach a [lindex $grid $j] b [lindex $grid [expr {$j + 1}]] {
-        lappend row [expr {$a * (1.0 - $t) + $b * $t}]
+        if {$a eq $unreached || $b eq $unreached} {
+            lappend row $unreached
+        } else {
+            lappend row [expr {$a * (1.0 - $t) + $b * $t}]
+        }
     }
     return $row
 }
 
+# Values of a row up to its first point that was not reached
+proc gmid::Reached {row} {
+    variable unreached
+    set end [lsearch -exact $row $unreached]
+    if {$end < 0} {
+        return $row
+    }
+    return [lrange $row 0 [expr {$end - 1}]]
+}
+
+proc gmid::reach {handle length} {
+    set table [Table $handle]
+    set row [Reached [Row $table id_w $length]]
+    return [lindex [dict get $table header gmid] [expr {[llength $row] - 1}]]
+}
+
 proc gmid::lookup {handle field gm_id length} {
     variable fields
+    variable unreached
     if {$field ni $fields} {
         Fail QUERY "unknown field \"$field\", expected one of $fields"
     }
     set table [Table $handle]
     set gmid_axis [dict get $table header gmid]
-    lassign [Bracket $gmid_axis $gm_id gm/Id [dict get $table path]] i u
+    set path [dict get $table path]
+    lassign [Bracket $gmid_axis $gm_id gm/Id $path] i u
     set row [Row $table $field $length]
     set a [lindex $row $i]
     set b [lindex $row [expr {$i + 1}]]
+    if {($u < 1.0 && $a eq $unreached) || ($u > 0.0 && $b eq $unreached)} {
+        Fail GRID "gm/Id = $gm_id at L = $length was not reached in $path\
+            (reached up to gm/Id [lindex $gmid_axis [expr {[llength [Reached $row]] - 1}]] there)"
+    }
+    if {$u == 0.0} {
+        return $a
+    }
+    if {$u == 1.0} {
+        return $b
+    }
     return [expr {$a * (1.0 - $u) + $b * $u}]
 }
 
@@ -316,7 +382,12 @@ proc gmid::gmid_from_id_w {handle density length} {
     if {![string is double -strict $density]} {
         Fail QUERY "id_w \"$density\" is not a number"
     }
-    set row [Row $table id_w $length]
+    set full [Row $table id_w $length]
+    set row [Reached $full]
+    if {$density < [lindex $row end] && [llength $row] < [llength $full]} {
+        Fail GRID "id_w = $density at L = $length lies beyond the points reached in $path\
+            (down to [lindex $row end] at gm/Id [lindex $gmid_axis [expr {[llength $row] - 1}]])"
+    }
     if {$density > [lindex $row 0] || $density < [lindex $row end]} {
         Fail GRID "id_w = $density is outside the grid of $path at L = $length\
             ([lindex $row end] to [lindex $row 0])"

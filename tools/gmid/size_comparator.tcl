@@ -140,7 +140,7 @@ proc gmid_at_vgs {context vgs length} {
     global nfet
     set axis [gmid::header $nfet($context) gmid]
     set low [lindex $axis 0]
-    set high [lindex $axis end]
+    set high [gmid::reach $nfet($context) $length]
     if {$vgs > [gmid::vgs $nfet($context) $low $length] || $vgs < [gmid::vgs $nfet($context) $high $length]} {
         return -code error "VGS $vgs V is outside the $context table at L = $length"
     }

@@ -67,7 +67,7 @@ Figures of our own, from the same run:
 | spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic in SystemVerilog and its Verilator wrapper for d_cosim |
 | benches | ngspice decks and the convert bench's post script |
-| tools/gmid | gm/Id table package in Tcl, its sweep and the comparator sizing script |
+| tools/gmid | gm/Id table package in Tcl, its sweep, the check of the tables against the sweep data and the comparator sizing script |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, with their inputs in tests/cases |
 | doc | design review and design notes |

@@ -23,7 +23,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 |---|---|---|---|---|
 | Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.40 mV | tt, 30 fixed-seed mismatch samples | schematic |
 | Decision time at 1 mV overdrive | at most 10 ns | 0.74 ns | ss_hot | schematic |
-| Comparator input noise (estimate) | at most 0.4 mV rms | 0.23 mV | ff_hot | schematic, .noise of the preamplifier plus a latch estimate |
+| Comparator input noise (estimate) | at most 0.4 mV rms | 0.37 mV | ff_hot | schematic, .noise of the preamplifier plus a latch estimate |
 | DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.50 LSB | tt | schematic, whole converter |
 | DC error of eight inputs after an end-point fit | at most 2 LSB | 0.74 LSB | ff_hot | schematic, whole converter |
 | End-point gain error | reported | 2.8 to 4.8 % | ss_cold to ff_hot | schematic, whole converter |

@@ -76,8 +76,8 @@ Cases from the second reading
    * - 10
      - No row saw incomplete settling of the large bits. With the array's time constant at twice the budget, the 256-unit step at cycle 7 still lacks 4.6 LSB, an input near the centre of code 764 lands on 768, and no later bit can correct it. None of the eight DC inputs lies near codes 256, 512 or 768, so every row would pass.
      - serious
-     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold (schematic, ``make check``) gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. Conversions next to codes 256, 512 and 768 on transistors and a settling term in the model are not built yet (listed in signoff/pending).
-     - ``dac_settling`` at every corner, row ``msb_settling``.
+     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold (schematic, ``make check``) gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. The ``carries`` bench converts next to codes 256, 512 and 768 on transistors at every corner, so a missing code at a major carry fails. A settling term in the model is not built yet (listed in signoff/pending).
+     - ``dac_settling`` at every corner, row ``msb_settling``. ``carries`` at every corner, rows ``carry_missing_codes`` and ``carry_error``.
    * - 11
      - Sampler bodies tied to the input couple a moving input onto the held top plates through the junctions (about 5 LSB between the first and last decisions), and forward-bias them at 100 C.
      - serious
@@ -115,3 +115,6 @@ Driver widths as subcircuit parameters
 
 Comparator headroom
    The headroom target (pair VGS plus tail VDS,sat at most 0.75 V at ss_cold) is missed on the tables, at 0.782 V. The operating point at ss_cold shows the pair's VGS at 0.68 V and the tail's VDS at 0.215 V, so the tail keeps about 0.13 V above its VDS,sat. The tail also carries about 36 uA rather than 40 uA, because its VDS is lower than the diode's. The gain still exceeds 7.6 at every corner.
+
+Carries bench stopped at every time point
+   The carries bench stops its transient after each code with ``stop when time > T``. In a first trial on an RC circuit, that condition stayed true after the first stop, so every ``resume`` ran exactly one more time point and stopped again. The script now deletes the condition and sets the next one before each ``resume``, and it refuses a code read more than 10 ns after its stop time.

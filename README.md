@@ -46,6 +46,19 @@ Figures of our own, from the same run:
 | Preamplifier gain, output common mode | 7.7 to 11.1, 1.14 to 1.45 V | ff_hot, ss_hot |
 | Top-plate common mode at the comparator's decisions | 0.894 to 0.897 V | all corners |
 
+### Major carries
+
+The eight DC inputs lie far from the major carries, so the carries bench (`benches/carries.py` around `benches/carries.sp`) converts next to them on the same top level as convert. It runs one ngspice session, whose transient stops after every code so that the script can pick the next input. Two conversions at the middles of codes 128 and 896 place the end-point line. For each of codes 256, 512 and 768 we then bisect the input over 3 LSB either side of the line's edge into the code, and every conversion tells whether the code is below, at or above it. The search ends when both edges of the code lie in brackets of 0.375 LSB, and the middle of each bracket is taken as the edge. A code that is still not seen when the bracket has closed below 0.1 LSB counts as missing. A healthy edge can lie close to 1 LSB from the line, because the end points are quantized and the transfer bows, hence the window of 3 LSB. The bench takes 20 to 23 conversions a corner (about 12 to 15 s each on one thread).
+
+| Corner | Missing codes (row, none allowed) | Largest edge distance from the line (row, at most 2 LSB) | Conversions | Wall time |
+|---|---|---|---|---|
+| tt | 0 | 0.69 LSB (code 256) | 22 | 337 s |
+| ss_cold | 0 | 0.19 LSB | 21 | 318 s |
+| ss_hot | 0 | 0.19 LSB | 21 | 284 s |
+| ff_hot | 0 | 0.44 LSB (code 768) | 21 | 299 s |
+
+These come from `signoff sim signoff/jurvane.toml carries --corner CORNER` on the schematic, and are within 0.19 LSB of the true edges.
+
 ## Ports
 
 | Port | Direction | Level | Description |
@@ -66,7 +79,7 @@ Figures of our own, from the same run:
 | xschem | leaf cells: comparator, sampler, dac_driver |
 | spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic in SystemVerilog and its Verilator wrapper for d_cosim |
-| benches | ngspice decks and the convert bench's post script |
+| benches | ngspice decks, the convert bench's post script and the carries bench's script |
 | tools/gmid | gm/Id table package in Tcl, its sweep and the comparator sizing script |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, with their inputs in tests/cases |

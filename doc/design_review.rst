@@ -76,8 +76,8 @@ Cases from the second reading
    * - 10
      - No row saw incomplete settling of the large bits. With the array's time constant at twice the budget, the 256-unit step at cycle 7 still lacks 4.6 LSB, an input near the centre of code 764 lands on 768, and no later bit can correct it. None of the eight DC inputs lies near codes 256, 512 or 768, so every row would pass.
      - serious
-     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold (schematic, ``make check``) gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. Conversions next to codes 256, 512 and 768 on transistors and a settling term in the model are not built yet (listed in signoff/pending).
-     - ``dac_settling`` at every corner, row ``msb_settling``.
+     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold (schematic, ``make check``) gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. The ``carries`` bench converts next to codes 256, 512 and 768 on transistors at every corner, so a missing code at a major carry fails. A settling term in the model is not built yet (listed in signoff/pending).
+     - ``dac_settling`` at every corner, row ``msb_settling``. ``carries`` at every corner, rows ``carry_missing_codes`` and ``carry_error``.
    * - 11
      - Sampler bodies tied to the input couple a moving input onto the held top plates through the junctions (about 5 LSB between the first and last decisions), and forward-bias them at 100 C.
      - serious
@@ -121,3 +121,5 @@ gm/Id table points from below the pfet's peak
 
 Latch noise estimate
    The latch term of ``comparator_noise`` used a typed 5 fF and a typed integration gain of 5, and it counted only the precharge kT/C, which gave 0.037 mV at ff_hot. Measured on the circuit, each integrating node (``mid_n``, ``mid_p``) holds 3.4 to 4.1 fF at the start of evaluation, the StrongARM pair starts at a gm/Id near 3.2 (tt) with a thermal noise factor of 1.8 in the kit's model, and the gain from the pair's gates to the integrating nodes is 4.0 to 6.0. The pair's drain noise integrated over the short window is the larger part, so the latch term is now 0.13 to 0.29 mV and input noise is 0.367 mV at ff_hot against the 0.4 mV row. The bench now derives the capacitance, the noise factor and the gain at every corner, and prints no total when one of them is missing or not physical.
+Carries bench stopped at every time point
+   The carries bench stops its transient after each code with ``stop when time > T``. In a first trial on an RC circuit, that condition stayed true after the first stop, so every ``resume`` ran exactly one more time point and stopped again. The script now deletes the condition and sets the next one before each ``resume``, and it refuses a code read more than 10 ns after its stop time.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Preamplifier} 0 -620 0 0 0.5 0.5 {}
-T {Pair: gm/Id 22.3 at L 0.36 (VSB 0.3 table), 31 fingers for WL 22.3 um2, and 18.4 at ff_hot} 560 -280 0 0 0.2 0.2 {}
+T {Pair: gm/Id 22.3 at L 0.36 (VSB 0.3 table), 32 fingers of 2 um for WL 23 um2 and a cross-coupled ABBA in two rows, and 18.4 at ff_hot} 560 -280 0 0 0.2 0.2 {}
 T {Loads: res_high_po 1.41 um wide for low mismatch, 25.9 kohm at tt, the longest that keeps 30.5 kohm at ss_hot (output above 1.1 V)} 760 -480 0 0 0.2 0.2 {}
 T {Mirror: gm/Id 17.6 at L 0.75, unit of 5 fingers x 2 um, tail is four units, the shortest L that keeps 88% of 40 uA at VDS 0.2 V} 0 380 0 0 0.2 0.2 {}
 T {Tail switch: minimum L, wide enough for 10 mV at 40 uA} 760 -60 0 0 0.2 0.2 {}
@@ -14,7 +14,6 @@ T {StrongARM latch} 1400 -620 0 0 0.5 0.5 {}
 T {Latch pair: L 0.5 and 4 um so that its offset over the preamp gain stays near 0.4 mV} 1400 -120 0 0 0.2 0.2 {}
 T {Set-reset latch and output buffer} 2400 -620 0 0 0.5 0.5 {}
 T {Clock and enable buffers} 2400 80 0 0 0.5 0.5 {}
-T {Wire loads are estimates until the comparator is drawn} 0 660 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -520 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -480 0 0 {name=p3 lab=inp}
@@ -31,12 +30,12 @@ C {sky130_fd_pr/res_high_po.sym} 600 -460 0 0 {name=R2 W=1.41 L=111 model=res_hi
 C {devices/lab_pin.sym} 600 -490 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l5 lab=pre_p}
 C {devices/lab_pin.sym} 580 -460 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1 L=0.36 W=62 nf=31 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1 L=0.36 W=64 nf=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -290 0 0 {name=l7 lab=pre_n}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l8 lab=inp}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l9 lab=common}
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M2 L=0.36 W=62 nf=31 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M2 L=0.36 W=64 nf=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -290 0 0 {name=l11 lab=pre_p}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l12 lab=inn}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l13 lab=common}
@@ -76,15 +75,6 @@ C {devices/lab_pin.sym} 1020 170 0 0 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l40 lab=ibias}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 800 -320 0 0 {name=C1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -350 0 0 {name=l43 lab=pre_n}
-C {devices/lab_pin.sym} 800 -290 0 0 {name=l44 lab=vss}
-C {devices/capa.sym} 900 -320 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -350 0 0 {name=l45 lab=pre_p}
-C {devices/lab_pin.sym} 900 -290 0 0 {name=l46 lab=vss}
-C {devices/capa.sym} 1000 -320 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -350 0 0 {name=l47 lab=common}
-C {devices/lab_pin.sym} 1000 -290 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M10 L=0.15 W=4 nf=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l49 lab=latch_tail}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l50 lab=clock}
@@ -140,12 +130,6 @@ C {devices/lab_pin.sym} 2120 -170 0 0 {name=l89 lab=mid_p}
 C {devices/lab_pin.sym} 2080 -200 0 0 {name=l90 lab=clock}
 C {devices/lab_pin.sym} 2120 -230 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 2120 -200 0 0 {name=l92 lab=vdd}
-C {devices/capa.sym} 1900 0 0 0 {name=C4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l93 lab=latch_n}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l94 lab=vss}
-C {devices/capa.sym} 2000 0 0 0 {name=C5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l95 lab=latch_p}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l96 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -500 0 0 {name=M21 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -470 0 0 {name=l97 lab=set}
 C {devices/lab_pin.sym} 2580 -500 0 0 {name=l98 lab=sense_n}
@@ -216,9 +200,6 @@ C {devices/lab_pin.sym} 3220 -70 0 0 {name=l149 lab=reset_b}
 C {devices/lab_pin.sym} 3180 -40 0 0 {name=l150 lab=reset}
 C {devices/lab_pin.sym} 3220 -10 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 3220 -40 0 0 {name=l152 lab=vss}
-C {devices/capa.sym} 3800 -420 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 -450 0 0 {name=l153 lab=decision}
-C {devices/lab_pin.sym} 3800 -390 0 0 {name=l154 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=M35 L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 230 0 0 {name=l155 lab=clock_b}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l156 lab=latch_clk}
@@ -259,9 +240,6 @@ C {devices/lab_pin.sym} 3220 330 0 0 {name=l183 lab=enable}
 C {devices/lab_pin.sym} 3180 360 0 0 {name=l184 lab=enable_b}
 C {devices/lab_pin.sym} 3220 390 0 0 {name=l185 lab=vss}
 C {devices/lab_pin.sym} 3220 360 0 0 {name=l186 lab=vss}
-C {devices/capa.sym} 3400 280 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3400 250 0 0 {name=l187 lab=clock}
-C {devices/lab_pin.sym} 3400 310 0 0 {name=l188 lab=vss}
 T {Latch output buffers: the set-reset latch's inputs load both latch nodes alike whatever it holds, so it leaves no memory in the next decision} 2400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -900 0 0 {name=M43 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -870 0 0 {name=l189 lab=sense_n_b}

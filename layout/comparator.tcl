@@ -1,0 +1,529 @@
+# Comparator layout, run by Magic in batch from the folder that gets comparator.gds
+
+drc off
+load comparator -silent
+
+# Drawing primitives, in um on the 5 nm grid
+
+proc u {value} {format %.3fum [expr {round($value * 200.0) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y width {height ""}} {
+    if {$height eq ""} {set height $width}
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Manhattan path with square ends
+proc path {layer width args} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc mcon {x y} {pad li $x $y 0.17 0.33; pad m1 $x $y 0.29; pad mcon $x $y 0.17}
+# m1 tall and m2 wide unless told otherwise (v or h)
+proc via1 {x y {m1dir v} {m2dir h}} {
+    foreach layer {m1 m2} dir [list $m1dir $m2dir] {
+        if {$dir eq "v"} {pad $layer $x $y 0.26 0.32} else {pad $layer $x $y 0.32 0.26}
+    }
+    pad via1 $x $y 0.26
+}
+proc via2 {x y} {pad m2 $x $y 0.38; pad m3 $x $y 0.38; pad via2 $x $y 0.28}
+proc via3 {x y} {pad m3 $x $y 0.5; pad m4 $x $y 0.42; pad via3 $x $y 0.32}
+proc via12 {x y} {via1 $x $y; via2 $x $y}
+proc via23 {x y} {via2 $x $y; via3 $x $y}
+
+proc m1 {args} {path m1 0.23 {*}$args}
+proc m2 {args} {path m2 0.26 {*}$args}
+proc m3 {args} {path m3 0.3 {*}$args}
+proc m4 {args} {path m4 0.4 {*}$args}
+
+# Substrate (p) or well (n) tie strip from x1,y1 to x2,y2, with li and m1 on top
+proc tie {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {lassign {psd psc} diffusion contact} else {lassign {nsd nsc} diffusion contact}
+    set horizontal [expr {abs($x2 - $x1) >= abs($y2 - $y1)}]
+    path $diffusion 0.41 $x1 $y1 $x2 $y2
+    path li 0.17 $x1 $y1 $x2 $y2
+    path m1 0.23 $x1 $y1 $x2 $y2
+    if {$horizontal} {
+        lassign [list [expr {min($x1, $x2) + 0.1}] [expr {max($x1, $x2) - 0.1}]] x1 x2
+    } else {
+        lassign [list [expr {min($y1, $y2) + 0.1}] [expr {max($y1, $y2) - 0.1}]] y1 y2
+    }
+    path $contact 0.17 $x1 $y1 $x2 $y2
+    path mcon 0.17 $x1 $y1 $x2 $y2
+}
+
+proc label_port {name layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name center $layer
+    port make
+}
+
+# Kit devices
+#
+# Every MOS gets its gate contacts on one side (top or bottom) and is placed
+# by the centre of its diffusion. The generator centres the whole cell, so the
+# cell is shifted by half the contact overhang. Strip and gate positions are
+# kept in dev(NAME,strips) and dev(NAME,gates), left to right as drawn; a
+# flipped device has its drain strip on the right.
+
+array set made {}
+array set dev {}
+
+proc mos {name type x y w l nf {side top} {flip 0}} {
+    global made dev
+    set key [list $type $w $l $nf $side]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w $w l $l nf $nf m 1 guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
+        load comparator -silent
+    }
+    set shift [expr {$type eq "pfet_01v8" ? 0.18 : 0.155}]
+    set origin_y [expr {$side eq "top" ? $y + $shift : $y - $shift}]
+    box values [u $x] [u $origin_y] [u $x] [u $origin_y]
+    if {$flip} {getcell $made($key) h child 0 0} else {getcell $made($key) child 0 0}
+    set pitch [expr {$l + 0.29}]
+    set sign [expr {$flip ? -1 : 1}]
+    set dev($name,strips) {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend dev($name,strips) [expr {$x + $sign * ($i - $nf / 2.0) * $pitch}]
+    }
+    set dev($name,gates) {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend dev($name,gates) [expr {$x + $sign * ($i + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    set contact [expr {$type eq "pfet_01v8" ? 0.32 : 0.275}]
+    set dev($name,pad) [expr {$side eq "top" ? $y + $w / 2.0 + $contact : $y - $w / 2.0 - $contact}]
+    set dev($name,top) [expr {$y + $w / 2.0}]
+    set dev($name,bottom) [expr {$y - $w / 2.0}]
+}
+
+proc strip {name i} {global dev; lindex $dev($name,strips) $i}
+proc gate {name i} {global dev; lindex $dev($name,gates) $i}
+
+# m1 bar over all gate contacts of a device
+proc gate_bar {name {from ""} {to ""}} {
+    global dev
+    set gates $dev($name,gates)
+    if {$from eq ""} {set from [lindex $gates 0]}
+    if {$to eq ""} {set to [lindex $gates end]}
+    m1 $from $dev($name,pad) $to $dev($name,pad)
+}
+
+# ---------------------------------------------------------------------------
+# Preamplifier, centred on x = 0
+
+# Tail mirror: the diode in the middle, two units on each side, a dummy at each end
+set tail_y 0.0
+set unit_pitch 6.49
+foreach {name offset} {M6 -2 M7 -1 M5 0 M8 1 M9 2} {
+    mos $name nfet_01v8 [expr {$offset * $unit_pitch}] $tail_y 2 0.75 5 top [expr {$offset > 0}]
+}
+mos tail_dummy_left nfet_01v8 -17.4 $tail_y 2 0.75 1 top
+mos tail_dummy_right nfet_01v8 17.4 $tail_y 2 0.75 1 top
+
+m1 [gate M6 0] $dev(M6,pad) [gate M9 0] $dev(M9,pad)
+foreach i {0 2 4} {m1 [strip M5 $i] 0 [strip M5 $i] $dev(M5,pad)}
+foreach name {M6 M7 M8 M9} {
+    foreach i {0 2 4} {via1 [strip $name $i] $tail_y}
+}
+m2 [strip M6 0] $tail_y [strip M9 0] $tail_y
+foreach name {M6 M7 M5 M8 M9} {
+    foreach i {1 3 5} {via1 [strip $name $i] [expr {$tail_y - 0.6}]}
+}
+foreach name {tail_dummy_left tail_dummy_right} {
+    foreach i {0 1} {via1 [strip $name $i] [expr {$tail_y - 0.6}]}
+}
+m2 -18.7 [expr {$tail_y - 0.6}] 18.7 [expr {$tail_y - 0.6}]
+m1 -18.7 $dev(tail_dummy_left,pad) [gate tail_dummy_left 0] $dev(tail_dummy_left,pad)
+m1 18.7 $dev(tail_dummy_right,pad) [gate tail_dummy_right 0] $dev(tail_dummy_right,pad)
+foreach x {-18.7 18.7} {via1 $x [expr {$tail_y - 0.6}]}
+
+tie p -18.7 -1.9 18.7 -1.9
+tie p -18.7 2.2 18.7 2.2
+tie p -18.7 -1.9 -18.7 2.2
+tie p 18.7 -1.9 18.7 2.2
+
+# Tail switch, four fingers of 2 um, and the pfet that holds the pair's sources at vdd
+set switch_y 4.0
+foreach {name x flip} {M3a -2.25 0 M3b -0.75 0 M3c 0.75 1 M3d 2.25 1} {
+    mos $name nfet_01v8 $x $switch_y 2 0.15 1 top $flip
+    via1 [strip $name 0] [expr {$switch_y + 0.5}]
+    via1 [strip $name 1] [expr {$switch_y - 0.5}]
+}
+mos M4 pfet_01v8 6.0 [expr {$dev(M3a,pad) - 0.32 - 0.5}] 1 0.15 1 top
+m1 [gate M3a 0] $dev(M3a,pad) [gate M4 0] $dev(M3a,pad)
+m2 [strip M3a 0] [expr {$switch_y + 0.5}] [strip M4 0] [expr {$switch_y + 0.5}]
+via1 [strip M4 0] [expr {$switch_y + 0.5}]
+m2 [strip M3a 1] [expr {$switch_y - 0.5}] [strip M3d 1] [expr {$switch_y - 0.5}]
+rect nwell 5.0 2.75 7.4 5.8
+tie n 5.5 3.2 7.0 3.2
+m1 [strip M4 1] $dev(M4,bottom) [strip M4 1] 3.2
+
+# tail and common between the rows
+via2 0 $tail_y
+m3 0 $tail_y 0 [expr {$switch_y - 0.5}]
+via2 0 [expr {$switch_y - 0.5}]
+
+# Input pair: two rows of 32 fingers in a cross-coupled ABBA, a dummy finger at
+# each row end. Upper row A B B A ..., lower row B A A B ... (A is M1 on inp).
+# Drain buses: pre_n 0.6 above the row centre, common on it, pre_p 0.6 below.
+set row_y(1) 12.6
+set row_y(2) 9.0
+mos pair1 nfet_01v8 0 $row_y(1) 2 0.36 34 top
+mos pair2 nfet_01v8 0 $row_y(2) 2 0.36 34 bottom
+
+proc pair_side {row finger} {
+    # A or B for finger 1..32 of a row
+    set inner [expr {($finger - 1) % 4 == 0 || ($finger - 1) % 4 == 3}]
+    if {$row == 1} {return [expr {$inner ? "A" : "B"}]}
+    return [expr {$inner ? "B" : "A"}]
+}
+
+foreach row {1 2} {
+    set y $row_y($row)
+    set name pair$row
+    set outer [expr {$row == 1 ? "A" : "B"}]
+    for {set s 0} {$s <= 34} {incr s} {
+        if {$s == 0 || $s == 34} {
+            set side $outer
+        } elseif {$s % 2 == 0} {
+            set side common
+        } else {
+            set side [pair_side $row $s]
+        }
+        set offset [dict get {A 0.6 common 0 B -0.6} $side]
+        via1 [strip $name $s] [expr {$y + $offset}]
+    }
+    m2 -14.5 [expr {$y + 0.6}] [strip $name 34] [expr {$y + 0.6}]
+    m2 [strip $name 0] $y [strip $name 34] $y
+    m2 [strip $name 0] [expr {$y - 0.6}] 14.5 [expr {$y - 0.6}]
+    via2 0 $y
+
+    # Gates: the near track on the contacts, the far one 0.6 beyond
+    set direction [expr {$row == 1 ? 1 : -1}]
+    set near $dev($name,pad)
+    set far [expr {$near + 0.6 * $direction}]
+    set near_side [expr {$row == 1 ? "A" : "B"}]
+    for {set g 1} {$g <= 32} {incr g} {
+        set x [gate $name $g]
+        if {[pair_side $row $g] eq $near_side} {
+            via1 $x $near h
+        } else {
+            m1 $x $near $x $far
+            via1 $x $far h
+        }
+    }
+    set inp_y [expr {$row == 1 ? $near : $far}]
+    set inn_y [expr {$row == 1 ? $far : $near}]
+    m2 -15.5 $inp_y [gate $name 32] $inp_y
+    m2 [gate $name 1] $inn_y 15.5 $inn_y
+
+    # Dummy fingers: gate, drain and source all on the outer drain, so that
+    # they carry no current and add no gate charge
+    foreach {g s} {0 0 33 34} {
+        m1 [gate $name $g] $near [strip $name $s] $near [strip $name $s] $y
+    }
+}
+
+tie p -12.0 6.5 12.0 6.5
+tie p -12.0 10.8 12.0 10.8
+tie p -12.0 15.1 12.0 15.1
+tie p -12.0 2.2 -12.0 15.1
+tie p 12.0 2.2 12.0 15.1
+
+# pair nets to the sides
+m3 0 $row_y(1) 0 [expr {$switch_y + 0.5}]
+via2 0 [expr {$switch_y + 0.5}]
+set inp_low [expr {$dev(pair2,pad) - 0.6}]
+set inn_high [expr {$dev(pair1,pad) + 0.6}]
+foreach {x y} [list -14.5 [expr {$row_y(1) + 0.6}] -14.5 [expr {$row_y(2) + 0.6}] \
+    14.5 [expr {$row_y(1) - 0.6}] 14.5 [expr {$row_y(2) - 0.6}] \
+    -15.5 $dev(pair1,pad) -15.5 $inp_low 15.5 $inn_high 15.5 $dev(pair2,pad)] {
+    via2 $x $y
+}
+m3 -15.5 $inp_low -15.5 $dev(pair1,pad)
+m3 15.5 $dev(pair2,pad) 15.5 $inn_high
+
+# ---------------------------------------------------------------------------
+# Load resistors: 14 stripes of 18.5 um, D A B B A A B B A A B B A D, where A
+# is R1 (pre_n) and B is R2 (pre_p), each six stripes in series.
+
+set res_y 28.0
+set res_pitch 1.89
+set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 18.5 nx 14 guard 1]
+load comparator -silent
+box values 0 [u $res_y] 0 [u $res_y]
+getcell $res_cell child 0 0
+
+proc stripe {k} {global res_pitch; expr {($k - 6.5) * $res_pitch}}
+set res_top [expr {$res_y + 10.25}]
+set res_bottom [expr {$res_y - 10.25}]
+
+# stripe ends: m1 between neighbours, m2 over two stripes
+foreach {a b} {4 5 8 9} {m1 [stripe $a] $res_top [stripe $b] $res_top}
+foreach {a b} {2 3 6 7 10 11} {m1 [stripe $a] $res_bottom [stripe $b] $res_bottom}
+foreach {a b} {3 6 7 10} {
+    via1 [stripe $a] $res_top; via1 [stripe $b] $res_top
+    m2 [stripe $a] $res_top [stripe $b] $res_top
+}
+foreach {a b} {1 4 5 8 9 12} {
+    via1 [stripe $a] $res_bottom; via1 [stripe $b] $res_bottom
+    m2 [stripe $a] $res_bottom [stripe $b] $res_bottom
+}
+
+# ring ties on m1, dummies to the ring
+set ring_x 13.555
+foreach x [list -$ring_x $ring_x] {
+    path mcon 0.17 $x [expr {$res_y - 10.9}] $x [expr {$res_y + 10.9}]
+    m1 $x [expr {$res_y - 11.0}] $x [expr {$res_y + 11.0}]
+}
+foreach y [list $res_top $res_bottom] {
+    m1 -$ring_x $y [stripe 0] $y
+    m1 $ring_x $y [stripe 13] $y
+}
+m1 -$ring_x [expr {$res_y - 11.0}] -$ring_x 15.1
+m1 $ring_x [expr {$res_y - 11.0}] $ring_x 15.1
+m1 -$ring_x 15.1 -12.0 15.1
+m1 $ring_x 15.1 12.0 15.1
+
+# top: pre_n at stripe 1, vdd at 2 and 12, pre_p at 11
+set vdd_y [expr {$res_y + 13.2}]
+set pre_p_y [expr {$res_y + 14.0}]
+foreach {k y} [list 1 $vdd_y 2 $vdd_y 12 $vdd_y 11 $pre_p_y] {
+    m1 [stripe $k] $res_top [stripe $k] $y
+    via1 [stripe $k] $y
+}
+m2 [stripe 2] $vdd_y 17.5 $vdd_y
+m2 [stripe 1] $vdd_y -14.5 $vdd_y
+m2 [stripe 11] $pre_p_y 14.5 $pre_p_y
+via2 -14.5 $vdd_y
+via2 14.5 $pre_p_y
+m3 -14.5 [expr {$row_y(2) + 0.6}] -14.5 $vdd_y
+m3 14.5 [expr {$row_y(2) - 0.6}] 14.5 $pre_p_y
+
+# vdd up the right side, from the pfet's tie to the resistors
+via1 7.0 3.2
+m2 7.0 3.2 17.5 3.2
+via2 17.5 3.2
+via2 17.5 $vdd_y
+m3 17.5 3.2 17.5 $vdd_y
+
+# ---------------------------------------------------------------------------
+# Latch and logic row: pfets over nfets, one column a gate. Gates meet in the
+# gap between the rows, where m3 tracks carry the nets from column to column.
+# Each input comes off its gate on a tab towards the source side. Columns left
+# of an axis have the drain on the left, columns right of it are flipped.
+
+set logic_y 20.0
+set pfet_bottom [expr {$logic_y + 5.595}]
+set vdd_y [expr {$logic_y + 9.395}]
+set vss_y [expr {$logic_y - 3.8}]
+proc track {k} {global logic_y; expr {$logic_y + 0.275 + 0.7 * $k}}
+
+proc column {name x pw nw flip input} {
+    global dev logic_y pfet_bottom vdd_y vss_y
+    set top [track $input]
+    set bottom [track $input]
+    if {$pw > 0} {
+        mos ${name}p pfet_01v8 $x [expr {$pfet_bottom + $pw / 2.0}] $pw 0.15 1 bottom $flip
+        m1 [strip ${name}p 1] $dev(${name}p,top) [strip ${name}p 1] $vdd_y
+        set top $dev(${name}p,pad)
+    }
+    if {$nw > 0} {
+        mos ${name}n nfet_01v8 $x [expr {$logic_y - $nw / 2.0}] $nw 0.15 1 top $flip
+        set bottom $dev(${name}n,pad)
+    }
+    m1 $x $bottom $x $top
+    set tab [expr {$flip ? $x - 0.5 : $x + 0.5}]
+    m1 $x [track $input] $tab [track $input]
+    via1 $tab [track $input] h
+    via2 $tab [track $input]
+}
+
+proc pfet_drain {name} {global pfet_bottom; via1 [strip ${name}p 0] [expr {$pfet_bottom + 0.25}]}
+proc nfet_drain {name} {global logic_y; via1 [strip ${name}n 0] [expr {$logic_y - 0.25}]}
+
+# pfet and nfet drains joined, and on a track
+proc output {name args} {
+    global pfet_bottom logic_y
+    pfet_drain $name
+    nfet_drain $name
+    set x [strip ${name}p 0]
+    m2 $x [expr {$pfet_bottom + 0.25}] $x [expr {$logic_y - 0.25}]
+    foreach k $args {via2 $x [track $k]}
+}
+
+proc nfet_source_to_vss {name} {
+    global dev vss_y
+    m1 [strip ${name}n 1] $dev(${name}n,bottom) [strip ${name}n 1] $vss_y
+}
+
+proc net {k x1 x2} {m3 $x1 [track $k] $x2 [track $k]}
+
+# Clock and enable buffers
+column c4 22.0 2 1 0 1
+column c3 24.0 1 0.5 0 3
+column c1 26.0 2 1 0 4
+column c2a 28.0 3 3 0 1
+column c2b 30.0 3 0 0 1
+output c4
+output c3 1
+output c1 1
+output c2a 2
+pfet_drain c2b
+m2 [strip c2bp 0] [expr {$pfet_bottom + 0.25}] [strip c2bp 0] [track 2]
+via2 [strip c2bp 0] [track 2]
+foreach name {c4 c3 c1 c2a} {nfet_source_to_vss $name}
+net 1 22.5 23.78
+net 1 25.78 30.5
+net 3 24.5 24.9
+net 4 26.5 26.9
+
+# StrongARM latch, mirrored about x = 38
+set axis 38.0
+column M19 [expr {$axis - 5}] 1 0 0 2
+column M17 [expr {$axis - 3}] 1 0 0 2
+column M15 [expr {$axis - 1}] 2 2 0 3
+column M16 [expr {$axis + 1}] 2 2 1 1
+column M18 [expr {$axis + 3}] 1 0 1 2
+column M20 [expr {$axis + 5}] 1 0 1 2
+output M15 1
+output M16 3
+foreach name {M17 M18} k {1 3} {
+    pfet_drain $name
+    m2 [strip ${name}p 0] [expr {$pfet_bottom + 0.25}] [strip ${name}p 0] [track $k]
+    via2 [strip ${name}p 0] [track $k]
+}
+net 2 27.78 [expr {$axis + 4.5}]
+net 1 [strip M17p 0] 56.0
+net 3 [expr {$axis - 0.5}] 58.0
+
+# input pair of the latch, its tail, and the nodes between
+set arm_y [expr {$logic_y - 7.275}]
+mos M11 nfet_01v8 [expr {$axis - 1.5}] $arm_y 2 0.5 2 top
+mos M12 nfet_01v8 [expr {$axis + 1.5}] $arm_y 2 0.5 2 top 1
+set clock_y [expr {$logic_y - 13.0}]
+mos M10a nfet_01v8 [expr {$axis - 0.8}] $clock_y 2 0.15 1 top 1
+mos M10b nfet_01v8 [expr {$axis + 0.8}] $clock_y 2 0.15 1 top
+foreach name {M11 M12} {
+    gate_bar $name
+    foreach i {0 2} {via1 [strip $name $i] [expr {$arm_y + 0.5}]}
+    via1 [strip $name 1] [expr {$arm_y - 0.5}]
+}
+foreach {side name pull} {-1 M19p M15n 1 M20p M16n} {
+    set x [strip $name 0]
+    pfet_drain [string range $name 0 end-1]
+    m2 $x [expr {$pfet_bottom + 0.25}] $x [expr {$arm_y + 0.5}]
+    set source [strip $pull 1]
+    via1 $source [expr {$logic_y - 1.5}]
+    m2 $source [expr {$logic_y - 1.5}] $source [expr {$arm_y + 0.5}]
+}
+m2 [strip M19p 0] [expr {$arm_y + 0.5}] [strip M11 2] [expr {$arm_y + 0.5}]
+m2 [strip M20p 0] [expr {$arm_y + 0.5}] [strip M12 2] [expr {$arm_y + 0.5}]
+m2 [strip M11 1] [expr {$arm_y - 0.5}] [strip M12 1] [expr {$arm_y - 0.5}]
+m2 $axis [expr {$arm_y - 0.5}] $axis [expr {$clock_y + 0.5}]
+foreach name {M10a M10b} {
+    via1 [strip $name 0] [expr {$clock_y + 0.5}]
+    m1 [strip $name 1] $dev($name,bottom) [strip $name 1] [expr {$clock_y - 1.8}]
+}
+m2 [strip M10a 0] [expr {$clock_y + 0.5}] [strip M10b 0] [expr {$clock_y + 0.5}]
+m1 [gate M10a 0] $dev(M10a,pad) [gate M10b 0] $dev(M10b,pad)
+set clock_track [expr {$dev(M10a,pad) + 0.725}]
+via1 [gate M10a 0] $dev(M10a,pad) h
+m2 [gate M10a 0] $dev(M10a,pad) [gate M10a 0] $clock_track
+via2 [gate M10a 0] $clock_track
+m2 27.78 [expr {$logic_y - 0.25}] 27.78 $clock_track
+via2 27.78 $clock_track
+m3 27.78 $clock_track [gate M10a 0] $clock_track
+tie p [expr {$axis - 3.5}] [expr {$clock_y - 1.8}] [expr {$axis + 3.5}] [expr {$clock_y - 1.8}]
+tie p [expr {$axis - 3.5}] [expr {$clock_y - 1.8}] [expr {$axis - 3.5}] $vss_y
+tie p [expr {$axis + 3.5}] [expr {$clock_y - 1.8}] [expr {$axis + 3.5}] $vss_y
+
+# preamp outputs to the latch's gates on m4
+foreach {name x y from} [list M11 [gate M11 0] [expr {$logic_y - 4.4}] 14.5 \
+    M12 [gate M12 0] [expr {$logic_y - 5.3}] -14.5] {
+    via1 $x $dev($name,pad) h
+    m2 $x $dev($name,pad) $x $y
+    via23 $x $y
+    via3 $from $y
+    m4 $from $y $x $y
+}
+
+# Set-reset latch with its input and output buffers, mirrored about x = 57
+set middle 57.0
+foreach {name offset pw nw input} {c5 1.5 1 0.5 1 c6 3.5 1 0.5 6 c10 5.5 1 1 5 c9 7.5 1 1 6
+        c13 9.5 1 0.5 4 c14 11.5 2 1 2} {
+    column $name [expr {$middle - $offset}] $pw $nw 0 $input
+}
+foreach {name offset pw nw input} {c7 1.5 1 0.5 3 c8 3.5 1 0.5 1 c12 5.5 1 1 4 c11 7.5 1 1 3
+        c15 9.5 1 0.5 5} {
+    column $name [expr {$middle + $offset}] $pw $nw 1 $input
+}
+output c5 6
+output c6 6
+output c9 4
+output c13 2
+output c14 5
+output c7 1
+output c8 3
+output c11 5
+output c15
+foreach {name k} {c10 4 c12 5} {
+    pfet_drain $name
+    m2 [strip ${name}p 0] [expr {$pfet_bottom + 0.25}] [strip ${name}p 0] [track $k]
+    via2 [strip ${name}p 0] [track $k]
+}
+foreach name {c5 c6 c10 c13 c14 c7 c8 c12 c15} {nfet_source_to_vss $name}
+foreach {stack load} {c9 c10 c11 c12} {
+    set y [expr {$logic_y - 1.5}]
+    m1 [strip ${stack}n 1] $dev(${stack}n,bottom) [strip ${stack}n 1] $y [strip ${load}n 0] $y \
+        [strip ${load}n 0] $dev(${load}n,bottom)
+}
+net 6 [expr {$middle - 7.0}] [strip c6p 0]
+net 6 [expr {$middle - 3.0}] [strip c5p 0]
+net 4 [expr {$middle - 9.0}] [expr {$middle + 5.0}]
+net 5 [expr {$middle - 5.0}] [expr {$middle + 9.0}]
+net 2 [expr {$middle - 11.0}] [strip c13p 0]
+net 5 [expr {$middle - 12.5}] [strip c14p 0]
+net 1 [strip c7p 0] [expr {$middle + 3.0}]
+net 3 [strip c8p 0] [expr {$middle + 7.0}]
+
+# wells, ties and rails of the row
+rect nwell 20.5 [expr {$pfet_bottom - 0.55}] 68.0 [expr {$vdd_y + 0.6}]
+tie n 21.0 $vdd_y 67.5 $vdd_y
+tie p 21.0 $vss_y 67.5 $vss_y
+m1 $ring_x $vss_y 21.0 $vss_y
+via12 21.0 $vdd_y
+m3 17.5 $vdd_y 21.0 $vdd_y
+m2 [strip c4p 0] [track 2] 19.0 [track 2]
+via2 19.0 [track 2]
+m3 19.0 [track 2] 19.0 5.275
+via2 19.0 5.275
+m2 19.0 5.275 6.4 5.275
+m1 6.0 5.275 6.4 5.275
+via1 6.4 5.275 h
+
+# Ports
+label_port vdd m3 17.5 20.0
+label_port vss m1 0.0 -1.9
+label_port inp m3 -15.5 10.5
+label_port inn m3 15.5 10.5
+label_port ibias m1 -8.0 $dev(M6,pad)
+label_port preamp_en m3 24.7 [track 3]
+label_port latch_clk m3 26.7 [track 4]
+label_port decision m3 44.7 [track 5]
+
+select top cell
+gds write comparator.gds
+quit -noprompt

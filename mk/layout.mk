@@ -1,0 +1,19 @@
+# Comparator layout and its picture
+
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := $(BUILD)/layout
+
+BUILD_TARGETS += $(LAYOUT_DIR)/comparator.gds
+
+.PHONY: comparator-picture
+
+# The script writes the GDS as its last step, so a script that stops early
+# leaves none.
+$(LAYOUT_DIR)/comparator.gds: layout/comparator.tcl mk/layout.mk
+	rm -f $@
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/comparator.tcl \
+		< /dev/null > comparator.log 2>&1
+	@test -s $@ || { cat $(LAYOUT_DIR)/comparator.log; echo "magic wrote no $@"; exit 1; }

@@ -298,41 +298,84 @@ m1 -$ring_x 15.1 -12.0 15.1
 m1 $ring_x 15.1 12.0 15.1
 
 # top: pre_n at stripe 1, vdd at 2 and 12, pre_p at 11
-set vdd_y [expr {$res_y + 13.2}]
+set vdd_top [expr {$res_y + 13.2}]
 set pre_p_y [expr {$res_y + 14.0}]
-foreach {k y} [list 1 $vdd_y 2 $vdd_y 12 $vdd_y 11 $pre_p_y] {
+foreach {k y} [list 1 $vdd_top 2 $vdd_top 12 $vdd_top 11 $pre_p_y] {
     m1 [stripe $k] $res_top [stripe $k] $y
     via1 [stripe $k] $y
 }
-m2 [stripe 2] $vdd_y 17.5 $vdd_y
-m2 [stripe 1] $vdd_y -14.5 $vdd_y
+m2 [stripe 2] $vdd_top 17.5 $vdd_top
+m2 [stripe 1] $vdd_top -14.5 $vdd_top
 m2 [stripe 11] $pre_p_y 14.5 $pre_p_y
-via2 -14.5 $vdd_y
+via2 -14.5 $vdd_top
 via2 14.5 $pre_p_y
-m3 -14.5 [expr {$row_y(2) + 0.6}] -14.5 $vdd_y
+m3 -14.5 [expr {$row_y(2) + 0.6}] -14.5 $vdd_top
 m3 14.5 [expr {$row_y(2) - 0.6}] 14.5 $pre_p_y
 
 # vdd up the right side, from the pfet's tie to the resistors
 via1 7.0 3.2
 m2 7.0 3.2 17.5 3.2
 via2 17.5 3.2
-via2 17.5 $vdd_y
-m3 17.5 3.2 17.5 $vdd_y
+via2 17.5 $vdd_top
+m3 17.5 3.2 17.5 $vdd_top
 
 # ---------------------------------------------------------------------------
-# Latch and logic row: pfets over nfets, one column a gate. Gates meet in the
-# gap between the rows, where m3 tracks carry the nets from column to column.
-# Each input comes off its gate on a tab towards the source side. Columns left
-# of an axis have the drain on the left, columns right of it are flipped.
+# Latch and logic, above the resistors and mirrored about x = 0 like the
+# preamplifier: the n side (pre_p, mid_n, latch_n, set) on the right, the p side
+# on the left. Everything that touches the latch nodes is mirrored, because a
+# fraction of a femtofarad of unequal coupling to the clock decides a 10 mV
+# input in the latch. The clock buffers sit at the left end, and the clock
+# comes down the axis on m4.
 
-set logic_y 20.0
+# StrongARM tail and input pair, below the logic row
+set clock_y 46.0
+set arm_y 49.0
+mos M10a nfet_01v8 -0.8 $clock_y 2 0.15 1 bottom 1
+mos M10b nfet_01v8 0.8 $clock_y 2 0.15 1 bottom
+mos M12 nfet_01v8 -1.5 $arm_y 2 0.5 2 top
+mos M11 nfet_01v8 1.5 $arm_y 2 0.5 2 top 1
+foreach name {M10a M10b} {
+    via1 [strip $name 0] [expr {$clock_y + 0.5}]
+    via1 [strip $name 1] [expr {$clock_y - 0.5}]
+}
+m2 [strip M10a 0] [expr {$clock_y + 0.5}] [strip M10b 0] [expr {$clock_y + 0.5}]
+m2 -3.5 [expr {$clock_y - 0.5}] 3.5 [expr {$clock_y - 0.5}]
+foreach x {-3.5 3.5} {via1 $x [expr {$clock_y - 0.5}]}
+m1 [gate M10a 0] $dev(M10a,pad) [gate M10b 0] $dev(M10b,pad)
+via1 0 $dev(M10a,pad) h
+via23 0 $dev(M10a,pad)
+foreach name {M11 M12} {
+    gate_bar $name
+    foreach i {0 2} {via1 [strip $name $i] [expr {$arm_y + 0.5}]}
+    via1 [strip $name 1] [expr {$arm_y - 0.5}]
+}
+m2 [strip M12 1] [expr {$arm_y - 0.5}] [strip M11 1] [expr {$arm_y - 0.5}]
+m2 0 [expr {$arm_y - 0.5}] 0 [expr {$clock_y + 0.5}]
+set tie_y [expr {$clock_y - 2.2}]
+
+# preamp outputs in from the sides, pre_p to M11 on the right
+set pre_y [expr {$dev(M11,pad) + 0.7}]
+foreach {name x from} [list M11 [gate M11 0] 14.5 M12 [gate M12 0] -14.5] {
+    via1 $x $dev($name,pad) h
+    m2 $x $dev($name,pad) $x $pre_y
+    via2 $x $pre_y
+    m3 $from $pre_y $x $pre_y
+}
+m3 -14.5 $vdd_top -14.5 $pre_y
+m3 14.5 $pre_p_y 14.5 $pre_y
+
+# Logic row: pfets over nfets, one gate a column. Gates meet in the gap, where
+# m3 tracks run from column to column, and each input leaves its gate on a tab
+# towards the source. Columns left of the axis have the drain on the left.
+set logic_y [expr {$pre_y + 4.725}]
 set pfet_bottom [expr {$logic_y + 5.595}]
 set vdd_y [expr {$logic_y + 9.395}]
 set vss_y [expr {$logic_y - 3.8}]
 proc track {k} {global logic_y; expr {$logic_y + 0.275 + 0.7 * $k}}
 
-proc column {name x pw nw flip input} {
-    global dev logic_y pfet_bottom vdd_y vss_y
+proc column {name x pw nw input} {
+    global dev logic_y pfet_bottom vdd_y
+    set flip [expr {$x > 0}]
     set top [track $input]
     set bottom [track $input]
     if {$pw > 0} {
@@ -351,178 +394,135 @@ proc column {name x pw nw flip input} {
     via2 $tab [track $input]
 }
 
-proc pfet_drain {name} {global pfet_bottom; via1 [strip ${name}p 0] [expr {$pfet_bottom + 0.25}]}
-proc nfet_drain {name} {global logic_y; via1 [strip ${name}n 0] [expr {$logic_y - 0.25}]}
+proc drain {name} {strip ${name}p 0}
 
-# pfet and nfet drains joined, and on a track
-proc output {name args} {
+# pfet drain, down to the nfet drain (join) or to tracks
+proc output {name join args} {
     global pfet_bottom logic_y
-    pfet_drain $name
-    nfet_drain $name
-    set x [strip ${name}p 0]
-    m2 $x [expr {$pfet_bottom + 0.25}] $x [expr {$logic_y - 0.25}]
+    set x [drain $name]
+    via1 $x [expr {$pfet_bottom + 0.25}]
+    if {$join} {
+        via1 $x [expr {$logic_y - 0.25}]
+        m2 $x [expr {$pfet_bottom + 0.25}] $x [expr {$logic_y - 0.25}]
+    } elseif {[llength $args]} {
+        m2 $x [expr {$pfet_bottom + 0.25}] $x [track [lindex [lsort -integer $args] 0]]
+    }
     foreach k $args {via2 $x [track $k]}
 }
 
-proc nfet_source_to_vss {name} {
+proc to_vss {name} {
     global dev vss_y
     m1 [strip ${name}n 1] $dev(${name}n,bottom) [strip ${name}n 1] $vss_y
 }
 
 proc net {k x1 x2} {m3 $x1 [track $k] $x2 [track $k]}
 
-# Clock and enable buffers
-column c4 22.0 2 1 0 1
-column c3 24.0 1 0.5 0 3
-column c1 26.0 2 1 0 4
-column c2a 28.0 3 3 0 1
-column c2b 30.0 3 0 0 1
-output c4
-output c3 1
-output c1 1
-output c2a 2
-pfet_drain c2b
-m2 [strip c2bp 0] [expr {$pfet_bottom + 0.25}] [strip c2bp 0] [track 2]
-via2 [strip c2bp 0] [track 2]
-foreach name {c4 c3 c1 c2a} {nfet_source_to_vss $name}
-net 1 22.5 23.78
-net 1 25.78 30.5
-net 3 24.5 24.9
-net 4 26.5 26.9
-
-# StrongARM latch, mirrored about x = 38
-set axis 38.0
-column M19 [expr {$axis - 5}] 1 0 0 2
-column M17 [expr {$axis - 3}] 1 0 0 2
-column M15 [expr {$axis - 1}] 2 2 0 3
-column M16 [expr {$axis + 1}] 2 2 1 1
-column M18 [expr {$axis + 3}] 1 0 1 2
-column M20 [expr {$axis + 5}] 1 0 1 2
-output M15 1
-output M16 3
-foreach name {M17 M18} k {1 3} {
-    pfet_drain $name
-    m2 [strip ${name}p 0] [expr {$pfet_bottom + 0.25}] [strip ${name}p 0] [track $k]
-    via2 [strip ${name}p 0] [track $k]
-}
-net 2 27.78 [expr {$axis + 4.5}]
-net 1 [strip M17p 0] 56.0
-net 3 [expr {$axis - 0.5}] 58.0
-
-# input pair of the latch, its tail, and the nodes between
-set arm_y [expr {$logic_y - 7.275}]
-mos M11 nfet_01v8 [expr {$axis - 1.5}] $arm_y 2 0.5 2 top
-mos M12 nfet_01v8 [expr {$axis + 1.5}] $arm_y 2 0.5 2 top 1
-set clock_y [expr {$logic_y - 13.0}]
-mos M10a nfet_01v8 [expr {$axis - 0.8}] $clock_y 2 0.15 1 top 1
-mos M10b nfet_01v8 [expr {$axis + 0.8}] $clock_y 2 0.15 1 top
-foreach name {M11 M12} {
-    gate_bar $name
-    foreach i {0 2} {via1 [strip $name $i] [expr {$arm_y + 0.5}]}
-    via1 [strip $name 1] [expr {$arm_y - 0.5}]
-}
-foreach {side name pull} {-1 M19p M15n 1 M20p M16n} {
-    set x [strip $name 0]
-    pfet_drain [string range $name 0 end-1]
+# StrongARM latch
+column M16 -1 2 2 3
+column M15 1 2 2 1
+column M18 -3 1 0 6
+column M17 3 1 0 6
+column M20 -5 1 0 6
+column M19 5 1 0 6
+output M16 1 1 2
+output M15 1 2 3
+output M18 0 2
+output M17 0 2
+foreach {pfet nfet} {M20 M16 M19 M15} {
+    output $pfet 0
+    set x [drain $pfet]
     m2 $x [expr {$pfet_bottom + 0.25}] $x [expr {$arm_y + 0.5}]
-    set source [strip $pull 1]
+    set source [strip ${nfet}n 1]
     via1 $source [expr {$logic_y - 1.5}]
     m2 $source [expr {$logic_y - 1.5}] $source [expr {$arm_y + 0.5}]
 }
-m2 [strip M19p 0] [expr {$arm_y + 0.5}] [strip M11 2] [expr {$arm_y + 0.5}]
-m2 [strip M20p 0] [expr {$arm_y + 0.5}] [strip M12 2] [expr {$arm_y + 0.5}]
-m2 [strip M11 1] [expr {$arm_y - 0.5}] [strip M12 1] [expr {$arm_y - 0.5}]
-m2 $axis [expr {$arm_y - 0.5}] $axis [expr {$clock_y + 0.5}]
-foreach name {M10a M10b} {
-    via1 [strip $name 0] [expr {$clock_y + 0.5}]
-    m1 [strip $name 1] $dev($name,bottom) [strip $name 1] [expr {$clock_y - 1.8}]
-}
-m2 [strip M10a 0] [expr {$clock_y + 0.5}] [strip M10b 0] [expr {$clock_y + 0.5}]
-m1 [gate M10a 0] $dev(M10a,pad) [gate M10b 0] $dev(M10b,pad)
-set clock_track [expr {$dev(M10a,pad) + 0.725}]
-via1 [gate M10a 0] $dev(M10a,pad) h
-m2 [gate M10a 0] $dev(M10a,pad) [gate M10a 0] $clock_track
-via2 [gate M10a 0] $clock_track
-m2 27.78 [expr {$logic_y - 0.25}] 27.78 $clock_track
-via2 27.78 $clock_track
-m3 27.78 $clock_track [gate M10a 0] $clock_track
-tie p [expr {$axis - 3.5}] [expr {$clock_y - 1.8}] [expr {$axis + 3.5}] [expr {$clock_y - 1.8}]
-tie p [expr {$axis - 3.5}] [expr {$clock_y - 1.8}] [expr {$axis - 3.5}] $vss_y
-tie p [expr {$axis + 3.5}] [expr {$clock_y - 1.8}] [expr {$axis + 3.5}] $vss_y
+m2 [drain M20] [expr {$arm_y + 0.5}] [strip M12 2] [expr {$arm_y + 0.5}]
+m2 [drain M19] [expr {$arm_y + 0.5}] [strip M11 2] [expr {$arm_y + 0.5}]
+net 6 -4.5 4.5
+net 2 -6.5 [drain M16]
+net 2 [drain M15] 6.5
+net 1 [drain M16] 0.5
+net 3 -0.5 [drain M15]
 
-# preamp outputs to the latch's gates on m4
-foreach {name x y from} [list M11 [gate M11 0] [expr {$logic_y - 4.4}] 14.5 \
-    M12 [gate M12 0] [expr {$logic_y - 5.3}] -14.5] {
-    via1 $x $dev($name,pad) h
-    m2 $x $dev($name,pad) $x $y
-    via23 $x $y
-    via3 $from $y
-    m4 $from $y $x $y
+# Set-reset latch, its input buffers and the output buffer
+foreach {name x pw nw input} {c7 -7 1 0.5 2 c8 -9 1 0.5 1 c12 -11 1 1 4 c11 -13 1 1 1 c15 -15 1 0.5 5
+        c5 7 1 0.5 2 c6 9 1 0.5 1 c10 11 1 1 5 c9 13 1 1 1 c13 15 1 0.5 4 c14 17 2 1 2} {
+    column $name $x $pw $nw $input
 }
-
-# Set-reset latch with its input and output buffers, mirrored about x = 57
-set middle 57.0
-foreach {name offset pw nw input} {c5 1.5 1 0.5 1 c6 3.5 1 0.5 6 c10 5.5 1 1 5 c9 7.5 1 1 6
-        c13 9.5 1 0.5 4 c14 11.5 2 1 2} {
-    column $name [expr {$middle - $offset}] $pw $nw 0 $input
-}
-foreach {name offset pw nw input} {c7 1.5 1 0.5 3 c8 3.5 1 0.5 1 c12 5.5 1 1 4 c11 7.5 1 1 3
-        c15 9.5 1 0.5 5} {
-    column $name [expr {$middle + $offset}] $pw $nw 1 $input
-}
-output c5 6
-output c6 6
-output c9 4
-output c13 2
-output c14 5
-output c7 1
-output c8 3
-output c11 5
-output c15
-foreach {name k} {c10 4 c12 5} {
-    pfet_drain $name
-    m2 [strip ${name}p 0] [expr {$pfet_bottom + 0.25}] [strip ${name}p 0] [track $k]
-    via2 [strip ${name}p 0] [track $k]
-}
-foreach name {c5 c6 c10 c13 c14 c7 c8 c12 c15} {nfet_source_to_vss $name}
-foreach {stack load} {c9 c10 c11 c12} {
+foreach {name k} {c7 1 c8 1 c11 5 c15 2 c5 1 c6 1 c9 4 c13 2 c14 3} {output $name 1 $k}
+output c12 0 5
+output c10 0 4
+foreach name {c7 c8 c12 c15 c5 c6 c10 c13 c14} {to_vss $name}
+foreach {stack load} {c11 c12 c9 c10} {
     set y [expr {$logic_y - 1.5}]
     m1 [strip ${stack}n 1] $dev(${stack}n,bottom) [strip ${stack}n 1] $y [strip ${load}n 0] $y \
         [strip ${load}n 0] $dev(${load}n,bottom)
 }
-net 6 [expr {$middle - 7.0}] [strip c6p 0]
-net 6 [expr {$middle - 3.0}] [strip c5p 0]
-net 4 [expr {$middle - 9.0}] [expr {$middle + 5.0}]
-net 5 [expr {$middle - 5.0}] [expr {$middle + 9.0}]
-net 2 [expr {$middle - 11.0}] [strip c13p 0]
-net 5 [expr {$middle - 12.5}] [strip c14p 0]
-net 1 [strip c7p 0] [expr {$middle + 3.0}]
-net 3 [strip c8p 0] [expr {$middle + 7.0}]
+foreach sign {-1 1} {
+    net 1 [expr {$sign * 7.22}] [expr {$sign * 8.5}]
+    net 1 [expr {$sign * 9.22}] [expr {$sign * 12.5}]
+    net 2 [expr {$sign * 15.22}] [expr {$sign * 16.5}]
+}
+net 4 -10.5 14.5
+net 5 -14.5 10.5
+net 3 [drain c14] 17.8
 
-# wells, ties and rails of the row
-rect nwell 20.5 [expr {$pfet_bottom - 0.55}] 68.0 [expr {$vdd_y + 0.6}]
-tie n 21.0 $vdd_y 67.5 $vdd_y
-tie p 21.0 $vss_y 67.5 $vss_y
-m1 $ring_x $vss_y 21.0 $vss_y
-via12 21.0 $vdd_y
-m3 17.5 $vdd_y 21.0 $vdd_y
-m2 [strip c4p 0] [track 2] 19.0 [track 2]
-via2 19.0 [track 2]
-m3 19.0 [track 2] 19.0 5.275
-via2 19.0 5.275
-m2 19.0 5.275 6.4 5.275
-m1 6.0 5.275 6.4 5.275
-via1 6.4 5.275 h
+# Clock and enable buffers
+foreach {name x pw nw input} {c4 -27 2 1 1 c3 -25 1 0.5 3 c1 -23 2 1 4 c2a -21 3 3 1 c2b -19 3 0 1} {
+    column $name $x $pw $nw $input
+}
+output c4 1
+output c3 1 1
+output c1 1 1
+output c2a 1 2
+output c2b 0 2
+foreach name {c4 c3 c1 c2a} {to_vss $name}
+net 1 -26.5 -25.22
+net 1 -23.22 -18.5
+net 2 -21.22 -19.22
+net 3 -24.5 -24.1
+net 4 -22.5 -22.1
+
+# clock over the row and down the axis
+set clock_over [expr {$vdd_y + 1.0}]
+m2 [drain c2a] [expr {$pfet_bottom + 0.25}] [drain c2a] $clock_over
+via23 [drain c2a] $clock_over
+m4 [drain c2a] $clock_over 0 $clock_over
+m4 0 $clock_over 0 $dev(M10a,pad)
+via3 0 [track 6]
+
+# enable down the left side to the tail switch
+set x [drain c4]
+m2 $x [expr {$logic_y - 0.25}] $x [expr {$vss_y - 1.0}]
+via2 $x [expr {$vss_y - 1.0}]
+m3 $x [expr {$vss_y - 1.0}] $x $dev(M3a,pad)
+via2 $x $dev(M3a,pad)
+m2 $x $dev(M3a,pad) -2.9 $dev(M3a,pad)
+m1 -2.9 $dev(M3a,pad) [gate M3a 0] $dev(M3a,pad)
+via1 -2.9 $dev(M3a,pad) h
+
+# wells, ties and supplies
+rect nwell -28.0 [expr {$pfet_bottom - 0.55}] 18.3 [expr {$vdd_y + 0.6}]
+tie n -27.5 $vdd_y 17.8 $vdd_y
+tie p -27.5 $vss_y 17.8 $vss_y
+tie p -3.5 $tie_y 3.5 $tie_y
+tie p -3.5 $tie_y -3.5 $vss_y
+tie p 3.5 $tie_y 3.5 $vss_y
+foreach x [list -$ring_x $ring_x] {m1 $x [expr {$res_y + 11.0}] $x $vss_y}
+via3 17.5 $vdd_top
+m4 17.5 $vdd_top 17.5 $vdd_y
+via12 17.5 $vdd_y
+via3 17.5 $vdd_y
 
 # Ports
-label_port vdd m3 17.5 20.0
+label_port vdd m4 17.5 [expr {$vdd_top + 2.0}]
 label_port vss m1 0.0 -1.9
 label_port inp m3 -15.5 10.5
 label_port inn m3 15.5 10.5
 label_port ibias m1 -8.0 $dev(M6,pad)
-label_port preamp_en m3 24.7 [track 3]
-label_port latch_clk m3 26.7 [track 4]
-label_port decision m3 44.7 [track 5]
+label_port preamp_en m3 -24.3 [track 3]
+label_port latch_clk m3 -22.3 [track 4]
+label_port decision m3 17.6 [track 3]
 
 select top cell
 gds write comparator.gds

@@ -123,22 +123,24 @@ proc gate_bar {name {from ""} {to ""}} {
 # ---------------------------------------------------------------------------
 # Preamplifier, centred on x = 0
 
-# Tail mirror: the diode in the middle, two units on each side, a dummy at each end
+# Tail mirror: the diode in the middle, four units of its size around it, a
+# dummy at each end. The gate bar and the buses span the whole row.
+set tail_units {M6 -2 M7 -1 M8 1 M9 2}
 set tail_y 0.0
 set unit_pitch 6.49
-foreach {name offset} {M6 -2 M7 -1 M5 0 M8 1 M9 2} {
+set tail_end [expr {2 * $unit_pitch + 2.6}]
+mos M5 nfet_01v8 0 $tail_y 2 0.75 5 top
+foreach {name offset} $tail_units {
     mos $name nfet_01v8 [expr {$offset * $unit_pitch}] $tail_y 2 0.75 5 top [expr {$offset > 0}]
+    foreach i {0 2 4} {via1 [strip $name $i] $tail_y}
 }
 mos tail_dummy_left nfet_01v8 -17.4 $tail_y 2 0.75 1 top
 mos tail_dummy_right nfet_01v8 17.4 $tail_y 2 0.75 1 top
 
-m1 [gate M6 0] $dev(M6,pad) [gate M9 0] $dev(M9,pad)
+m1 [expr {0.52 - $tail_end}] $dev(M5,pad) [expr {$tail_end - 0.52}] $dev(M5,pad)
 foreach i {0 2 4} {m1 [strip M5 $i] 0 [strip M5 $i] $dev(M5,pad)}
-foreach name {M6 M7 M8 M9} {
-    foreach i {0 2 4} {via1 [strip $name $i] $tail_y}
-}
-m2 [strip M6 0] $tail_y [strip M9 0] $tail_y
-foreach name {M6 M7 M5 M8 M9} {
+m2 -$tail_end $tail_y $tail_end $tail_y
+foreach {name offset} [concat M5 0 $tail_units] {
     foreach i {1 3 5} {via1 [strip $name $i] [expr {$tail_y - 0.6}]}
 }
 foreach name {tail_dummy_left tail_dummy_right} {

@@ -115,3 +115,15 @@ Driver widths as subcircuit parameters
 
 Comparator headroom
    The headroom target (pair VGS plus tail VDS,sat at most 0.75 V at ss_cold) is missed on the tables, at 0.782 V. The operating point at ss_cold shows the pair's VGS at 0.68 V and the tail's VDS at 0.215 V, so the tail keeps about 0.13 V above its VDS,sat. The tail also carries about 36 uA rather than 40 uA, because its VDS is lower than the diode's. The gain still exceeds 7.6 at every corner.
+
+Latch decided the wrong way on the first extraction
+   The first layout put the latch beside the preamplifier, where the clock and latch_n ran on neighbouring m3 tracks for longer than the clock and latch_p. The extraction gave 1.27 fF from the clock to latch_n and 0.94 fF to latch_p, and ``comparator_delay`` at tt on the extracted comparator decided +1 mV after -100 mV as a 0. With that one capacitor set to 0.94 fF by hand in the extracted netlist, the same run decided correctly in 0.83 ns. The latch now sits above the resistors and is mirrored about the preamplifier's axis with everything that touches its nodes, and the clock comes down the axis on m4. The two capacitors are now 0.45 and 0.46 fF, and the extracted comparator decides in 0.84 ns at tt and 1.18 ns at ss_hot.
+
+Pair dummies kept as devices in LVS
+   The dummy finger at each end of a pair row shares its diffusion with the row's outer drain. With its gate on vss it stayed a device in LVS, because only a device whose gate, drain and source share one net is dropped as a dummy. The dummy's gate is now tied to its own drain strip, so it carries no current and adds no gate charge.
+
+Finger width of the latch's input pair
+   M11 and M12 were first drawn as two fingers of 4 um, because the generator takes the width of one finger while the schematic's W is the total. LVS reported W=8 against W=4, and they are now two fingers of 2 um.
+
+Well notches at the logic row
+   The generator draws each pfet with its own n-well, which reaches 0.5 um past the gate contacts, and Magic's full rules found 18 n-well notches against the row's well. The row's well now starts 0.55 um below the pfet diffusion.

@@ -29,7 +29,6 @@ proc path {layer width args} {
     }
 }
 
-proc mcon {x y} {pad li $x $y 0.17 0.33; pad m1 $x $y 0.29; pad mcon $x $y 0.17}
 # m1 tall and m2 wide unless told otherwise (v or h)
 proc via1 {x y {m1dir v} {m2dir h}} {
     foreach layer {m1 m2} dir [list $m1dir $m2dir] {
@@ -73,9 +72,9 @@ proc label_port {name layer x y} {
 #
 # Every MOS gets its gate contacts on one side (top or bottom) and is placed
 # by the centre of its diffusion. The generator centres the whole cell, so the
-# cell is shifted by half the contact overhang. Strip and gate positions are
-# kept in dev(NAME,strips) and dev(NAME,gates), left to right as drawn; a
-# flipped device has its drain strip on the right.
+# cell is shifted by half the contact overhang. The strip and gate positions
+# go in dev(NAME,strips) and dev(NAME,gates) from the drain end, so a flipped
+# device lists them right to left.
 
 array set made {}
 array set dev {}
@@ -112,12 +111,9 @@ proc strip {name i} {global dev; lindex $dev($name,strips) $i}
 proc gate {name i} {global dev; lindex $dev($name,gates) $i}
 
 # m1 bar over all gate contacts of a device
-proc gate_bar {name {from ""} {to ""}} {
+proc gate_bar {name} {
     global dev
-    set gates $dev($name,gates)
-    if {$from eq ""} {set from [lindex $gates 0]}
-    if {$to eq ""} {set to [lindex $gates end]}
-    m1 $from $dev($name,pad) $to $dev($name,pad)
+    m1 [lindex $dev($name,gates) 0] $dev($name,pad) [lindex $dev($name,gates) end] $dev($name,pad)
 }
 
 # ---------------------------------------------------------------------------
@@ -178,8 +174,9 @@ m3 0 $tail_y 0 [expr {$switch_y - 0.5}]
 via2 0 [expr {$switch_y - 0.5}]
 
 # Input pair: two rows of 32 fingers in a cross-coupled ABBA, a dummy finger at
-# each row end. Upper row A B B A ..., lower row B A A B ... (A is M1 on inp).
-# Drain buses: pre_n 0.6 above the row centre, common on it, pre_p 0.6 below.
+# each row end. The upper row runs A B B A, the lower one B A A B, where A is M1
+# on inp. Each row has its pre_n bus 0.6 above the centre, common on it and
+# pre_p 0.6 below.
 set row_y(1) 12.6
 set row_y(2) 9.0
 mos pair1 nfet_01v8 0 $row_y(1) 2 0.36 34 top
@@ -521,7 +518,7 @@ label_port vdd m4 17.5 [expr {$vdd_top + 2.0}]
 label_port vss m1 0.0 -1.9
 label_port inp m3 -15.5 10.5
 label_port inn m3 15.5 10.5
-label_port ibias m1 -8.0 $dev(M6,pad)
+label_port ibias m1 -8.0 $dev(M5,pad)
 label_port preamp_en m3 -24.3 [track 3]
 label_port latch_clk m3 -22.3 [track 4]
 label_port decision m3 17.6 [track 3]

@@ -17,3 +17,7 @@ $(LAYOUT_DIR)/comparator.gds: layout/comparator.tcl mk/layout.mk
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/comparator.tcl \
 		< /dev/null > comparator.log 2>&1
 	@test -s $@ || { cat $(LAYOUT_DIR)/comparator.log; echo "magic wrote no $@"; exit 1; }
+
+# Picture for the documents, not part of make check
+comparator-picture: $(LAYOUT_DIR)/comparator.gds layout/comparator_png.py
+	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/comparator.gds -rd png=doc/comparator_layout.png -r layout/comparator_png.py

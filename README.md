@@ -17,13 +17,13 @@ The input is sampled on the top plates of two binary arrays of 512 MIM units eac
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/jurvane.toml` as `make check` runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named.
+Every figure below comes from `signoff run signoff/jurvane.toml` as `make check` runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator rows are simulated on its extracted layout, and the whole-converter rows were recorded with the comparator's schematic, before the layout was drawn.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.40 mV | tt, 30 fixed-seed mismatch samples | schematic |
-| Decision time at 1 mV overdrive | at most 10 ns | 0.74 ns | ss_hot | schematic |
-| Comparator input noise (estimate) | at most 0.4 mV rms | 0.23 mV | ff_hot | schematic, .noise of the preamplifier plus a latch estimate |
+| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.57 mV | tt, 30 fixed-seed mismatch samples | extracted layout |
+| Decision time at 1 mV overdrive | at most 10 ns | 1.18 ns | ss_hot | extracted layout |
+| Comparator input noise (estimate) | at most 0.4 mV rms | 0.16 mV | ff_hot | extracted layout, .noise of the preamplifier plus a latch estimate |
 | DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.50 LSB | tt | schematic, whole converter |
 | DC error of eight inputs after an end-point fit | at most 2 LSB | 0.74 LSB | ff_hot | schematic, whole converter |
 | End-point gain error | reported | 2.8 to 4.8 % | ss_cold to ff_hot | schematic, whole converter |
@@ -31,7 +31,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | SNDR near Nyquist | at least 56 dB (stretch 58 dB) | not measured | | the model is not built yet |
 | Model against transistor codes | at most 1 LSB | not measured | | the model is not built yet |
 | Logic bench, reset, flow slack and routing | | not measured | | not built yet |
-| Comparator area | reported | not measured | | the comparator is not drawn yet |
+| Comparator area | reported | 3225 um2 | | drawn layout, bounding box |
 
 The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. The convert bench takes 520 to 590 s of analysis time a corner on one thread (its `run_time_s` figure, from the same run). Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 
@@ -43,8 +43,16 @@ Figures of our own, from the same run:
 | Held top plate, change between cycles 6 and 15 with a moving input (row, at most 0.1 LSB) | 0.002 LSB | ff_hot |
 | Sampler time constant spread over 0.4 to 1.4 V (budget 0.6 ns, stretch) | 0.59 to 1.44 ns, missed at three corners | ss_cold |
 | Sampler tracking of a near-Nyquist sine after offset, gain and delay (stretch) | 0.49 to 1.74 LSB | ss_cold |
-| Preamplifier gain, output common mode | 7.7 to 11.1, 1.14 to 1.45 V | ff_hot, ss_hot |
+| Preamplifier gain (row, at least 7), output common mode | 8.0 to 11.1, 1.11 to 1.42 V | ff_hot, ss_hot (extracted layout) |
 | Top-plate common mode at the comparator's decisions | 0.894 to 0.897 V | all corners |
+
+## Comparator layout
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic device generators at hand-written coordinates and wires them with plain boxes. The preamplifier and the latch share one vertical axis of symmetry. At the bottom is the tail mirror, with the diode in the middle, two units on each side and a dummy at each end. Above it are the tail switch and the input pair, whose 64 fingers form a cross-coupled ABBA in two rows with a dummy finger at each row end. The load resistors follow as 14 stripes in the order D A B B A A B B A A B B A D, six stripes in series for each load. The latch sits on top, with the StrongARM in the middle, the two halves of the set-reset latch mirrored on either side of it and the clock and enable buffers at the left end. The clock comes down the axis on metal 4, because a fraction of a femtofarad of unequal clock coupling onto the latch nodes was enough to turn a 1 mV decision (see the design review).
+
+`make` writes build/layout/comparator.gds, and `make comparator-picture` redraws the picture above from it. The comparator's own configuration, `signoff/comparator.toml`, holds the layout to DRC, LVS and the decision-time row on the extraction.
 
 ## Ports
 
@@ -64,6 +72,7 @@ Figures of our own, from the same run:
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells: comparator, sampler, dac_driver |
+| layout | the comparator's layout as a Magic script, and the script that draws its picture |
 | spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic in SystemVerilog and its Verilator wrapper for d_cosim |
 | benches | ngspice decks and the convert bench's post script |
@@ -74,7 +83,7 @@ Figures of our own, from the same run:
 
 ## Building and testing
 
-The build needs the tools of the chip machine image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Tcl 8.6 with tcltest, Python 3 and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command. `signoff` is a tool the project needs but does not contain, and only `SIGNOFF PASS`, the last line of its run, means signed off.
+The build needs the tools of the chip machine image: ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, Tcl 8.6 with tcltest, Python 3 and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command. `signoff` is a tool the project needs but does not contain, and only `SIGNOFF PASS`, the last line of its run, means signed off.
 
 ```
 make            # gm/Id tables, netlists and the d_cosim library under build/

@@ -123,3 +123,14 @@ Latch noise estimate
    The latch term of ``comparator_noise`` used a typed 5 fF and a typed integration gain of 5, and it counted only the precharge kT/C, which gave 0.037 mV at ff_hot. Measured on the circuit, each integrating node (``mid_n``, ``mid_p``) holds 3.4 to 4.1 fF at the start of evaluation, the StrongARM pair starts at a gm/Id near 3.2 (tt) with a thermal noise factor of 1.8 in the kit's model, and the gain from the pair's gates to the integrating nodes is 4.0 to 6.0. The pair's drain noise integrated over the short window is the larger part, so the latch term is now 0.13 to 0.29 mV and input noise is 0.367 mV at ff_hot against the 0.4 mV row. The bench now derives the capacitance, the noise factor and the gain at every corner, and prints no total when one of them is missing or not physical.
 Carries bench stopped at every time point
    The carries bench stops its transient after each code with ``stop when time > T``. In a first trial on an RC circuit, that condition stayed true after the first stop, so every ``resume`` ran exactly one more time point and stopped again. The script now deletes the condition and sets the next one before each ``resume``, and it refuses a code read more than 10 ns after its stop time.
+Latch decided the wrong way on the first extraction
+   The first layout put the latch beside the preamplifier, where the clock and latch_n ran on neighbouring m3 tracks for longer than the clock and latch_p. The extraction gave 1.27 fF from the clock to latch_n and 0.94 fF to latch_p, and ``comparator_delay`` at tt on the extracted comparator decided +1 mV after -100 mV as a 0. With that one capacitor set to 0.94 fF by hand in the extracted netlist, the same run decided correctly in 0.83 ns. The latch now sits above the resistors and is mirrored about the preamplifier's axis with everything that touches its nodes, and the clock comes down the axis on m4. The two capacitors are now 0.45 and 0.46 fF, and the extracted comparator decides in 0.84 ns at tt and 1.18 ns at ss_hot.
+
+Pair dummies kept as devices in LVS
+   The dummy finger at each end of a pair row shares its diffusion with the row's outer drain. With its gate on vss it stayed a device in LVS, because only a device whose gate, drain and source share one net is dropped as a dummy. The dummy's gate is now tied to its own drain strip, so it carries no current and adds no gate charge.
+
+Finger width of the latch's input pair
+   M11 and M12 were first drawn as two fingers of 4 um, because the generator takes the width of one finger while the schematic's W is the total. LVS reported W=8 against W=4, and they are now two fingers of 2 um.
+
+Well notches at the logic row
+   The generator draws each pfet with its own n-well, which reaches 0.5 um past the gate contacts, and Magic's full rules found 18 n-well notches against the row's well. The row's well now starts 0.55 um below the pfet diffusion.

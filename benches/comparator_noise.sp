@@ -27,10 +27,10 @@ cload decision vss 2f
 * latch probes
 * The inductors hold the StrongARM nodes at their precharge level in the operating point and are
 * open at every analysis frequency. In the transients they carry their reset current of a few pA.
-lhold_mid_n vdd xdut.mid_n 1e6
-lhold_mid_p vdd xdut.mid_p 1e6
-lhold_latch_n vdd xdut.latch_n 1e6
-lhold_latch_p vdd xdut.latch_p 1e6
+lhold_mid_n vdd xdut.mid_n 1e3
+lhold_mid_p vdd xdut.mid_p 1e3
+lhold_latch_n vdd xdut.latch_n 1e3
+lhold_latch_p vdd xdut.latch_p 1e3
 iprobe xdut.mid_n xdut.mid_p dc 0 ac 0
 
 * reads the simulation temperature into the control section

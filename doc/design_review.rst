@@ -84,6 +84,61 @@ Cases from the second reading
      - The sampler's bodies sit on the rails (nfet on vss, pfet on vdd), never on the input, so nothing that moves with the input touches a held top plate through a junction.
      - ``sampler`` bench at every corner, project row ``hold_drift`` (at most 0.1 LSB), the change of the held value between cycles 6 and 15 with the input still moving.
 
+Cases from the third reading
+----------------------------
+
+A third reading took the first landing's measurements and worked cases by hand before the corners and the layout were closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 12
+     - The front end's S-shaped INL (-0.50 to +0.44 LSB at tt, -0.67 to +0.74 LSB at ff_hot) and the sampler's track time-constant spread (1.44 ns at ss_cold) together left the 56 dB SNDR row about 1 dB of margin and missed the 58 dB stretch row.
+     - serious
+     - The sampler's nfet now opens before its pfet, which removed most of the bow (see the note on the sampler below), and the array unit grew to 3 um with the switches and drivers scaled alike. The time-constant spread is still over its 0.6 ns row and stays listed, with its three attempts, in signoff/pending.
+     - ``residue`` at every corner, row ``residue_linearity`` (at most 0.3 LSB). ``sampler`` at every corner, row ``sampler_tau_spread`` (at most 0.6 ns, listed).
+   * - 13
+     - A measure of the held voltage before the first decision read the preamplifier's turn-on charge (8.8 mV, 4.5 LSB at 0.944 V and tt), which goes back to the pair once the top plates return to vcm, so it showed no INL.
+     - minor
+     - The residue is read just before the last decision, with the preamplifier on and the array balanced at the input's ideal code.
+     - The ``residue`` bench's timing.
+   * - 14
+     - The latch noise estimate used typed constants (5 fF, an integration gain of 5) and only the precharge kT/C.
+     - minor
+     - ``comparator_noise`` derives the integrating nodes' capacitance, the latch pair's noise factor and its integration gain from the simulated netlist (the extraction) at each corner, and prints no total when one is missing or not physical.
+     - ``comparator_noise`` at every corner, row ``input_noise``.
+   * - 15
+     - Nothing guarded full scale. A sampler remedy that adds top-plate capacitance (half-size dummies add about 1.9 %) would clip the -0.5 dBFS sine at ff_hot while every DC row still passed.
+     - serious
+     - A row of our own holds the end-point gain error to 5 % at every corner, so that full scale 1/(1 + g) of 1 V stays above the sine's 0.944 V peak with a 3 sigma offset and 2 LSB to spare.
+     - ``convert`` at every corner, row ``gain_error_limit``.
+   * - 16
+     - A residue read at the ideal code carries the last bit's quantization, because bit 0 switches nothing. A perfect front end read -0.86 to +0.86 LSB of end-point deviation at the convert levels.
+     - serious
+     - The ideal residue Vin - Vdac(D) of each level is subtracted before the end-point fit.
+     - ``tests/test_residue_post.py``: an ideal quantizer at unequal levels reads zero, a known cubic in both orders, a straight line, a worst deviation of either sign, and missing or garbled files that fail.
+   * - 17
+     - The gm/Id sweep took the pfet's short-L points beyond its gm/Id peak from the leakage region (VGS down to 0.02 V at tt), and a query there returned nonsense with no error.
+     - serious (for the table as product)
+     - Each row ends at its first peak from strong inversion, and the points beyond it are stored as not reached, which a query or an inverse refuses.
+     - ``tests/gmid.test`` with a sweep case whose gm/Id rises again below its peak, and ``make gmid-table-check`` on the real tables.
+   * - 18
+     - The input pair's 31 fingers could not be drawn as a two-row ABBA common centroid.
+     - minor
+     - The pair has 32 fingers of 2 um (23 um2 a device), in the schematic, the layout and the sizing script.
+     - LVS of ``signoff/comparator.toml``, and ``offset_sigma`` on the extraction.
+   * - 19
+     - Conversions next to the major carries were missing on the transistors (the second review's first case).
+     - serious
+     - The ``carries`` bench brackets each transition into codes 256, 512 and 768 by 3 LSB and searches it by bisection on the whole converter.
+     - ``carries`` at every corner, rows ``carry_missing_codes`` and ``carry_error``.
+
 Design failures met on the way
 ------------------------------
 
@@ -96,7 +151,19 @@ Time step too small at the latch clock edges
    At ss_hot the trapezoidal method stopped with "timestep too small" at a falling latch clock edge. The benches use Gear integration, which ran at every corner.
 
 Sampler charge injection bows the transfer curve
-   The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow. A sampler-only run of the held error against the input showed the cause: the pfet's channel charge sets the injection, and the injection has a kink where the pfet turns on near 0.65 V. Its differential part alone predicts the measured bow to within 0.25 LSB at every level. The pfet is now 50 um, and ``convert`` at tt gives 0.50 LSB. The cost is a time constant spread of 1.44 ns at ss_cold (``sampler`` bench), against the 0.6 ns budget that protects the model's SNDR. This budget stays open until the sampler gets injection cancellation.
+   The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow, and the pfet was cut to 50 um, which left 0.50 LSB in ``convert`` and a spread of 1.44 ns at ss_cold. The ``residue`` bench then put the bow at 0.55 LSB at tt and 0.83 LSB at ff_hot, against its 0.3 LSB row. Runs of the residue bench at tt with the sampler changed one item at a time located the cause. With an ideal switch in its place the bow fell to 0.05 LSB, so the sampler made all of it. Removing the switches' junctions changed nothing, and neither did slower gate edges (0.60 LSB), half-size dummies clocked in antiphase (0.63 LSB) or the same dummies with the nfet's dummy clocked after the nfet opened (0.55 LSB). The pfet opened one inverter delay before the nfet, and its channel charge then ran back to the input through the nfet by an amount that depended on how well the nfet conducted at that input. With the pfet's gate taken through two more inverters, so that the nfet opens first, the same sampler read 0.35 LSB at tt and 0.22 LSB at ff_hot. The pfet's gate area sets most of what is left, so the pfet went to 40 um and the nfet to 60 um, and with the array unit at 3 um both scaled to 56 and 85 um.
+
+Track time-constant spread out of reach
+   The spread of the sampler's track time constant over 0.4 to 1.4 V is held to 0.6 ns at every corner, and it is worst at the slow corners, where at 1.71 V and an input of 0.9 V both switches sit near threshold. Three attempts were recorded, each from the ``sampler`` bench's time-constant part at ss_cold (schematic, 2.5 um unit). A 200 um pfet_01v8_lvt with the nfet opening first gave 0.57 ns, but a residue bow of 2.2 LSB at tt and a gain error of 9.3 % at ff_hot in the ``residue`` bench. A pfet_01v8 at L 0.15 in place of the LVT device (50 um, and 200 um with an 80 um nfet) bowed the residue by only 0.08 LSB, but it barely conducts at 0.9 V and 1.71 V, so the spread grew to 2.6 ns and 1.29 ns, the latter with a gain error of 5.0 % at tt. A wider nfet (40 um LVT pfet with an 80 um nfet) gave 1.30 ns with 0.23 LSB of bow and 4.7 % of gain error at ff_hot. The spread, the bow and the gain error pull against each other through the switches' size, and the row stays listed with its best figure.
+
+Time constants from a cut deck
+   Early sampler variants were run from a copy of the signed-off deck with its second transient cut off, to save time. That also cut the corner's parameter lines, which sign-off places after ``.endc``, so those runs were at 1.8 V and not 1.71 V, and the spread at ss_cold read 0.93 ns where the whole deck gave 1.44 ns. Copies now keep everything after ``.endc``.
+
+KLU with dummy switches
+   With the dummy switches, whose source and drain share the top plate, the residue deck under KLU ran for more than 15 minutes without finishing 11 us. The default solver took 90 s. The dummies were dropped, so the deck keeps KLU.
+
+Noise bench on the extraction
+   The hold inductors of ``comparator_noise`` were 1 MH, and on the extracted comparator the gain transient stopped at tt and ss_cold with "timestep too small" at its first step. At 1 kH they still hold the nodes in the operating point and are open at 5 GHz, and every corner runs.
 
 Convert bench run time
    The first ``convert`` run took 30 minutes at tt, because its 0.1 ns print step also capped ngspice's largest time step at 0.1 ns. A 5 ns largest step moved no settled top-plate voltage by more than 4 uV over one conversion. With that step and the KLU solver, the bench takes 520 to 590 s of analysis time a corner in ``make check``.
@@ -121,8 +188,10 @@ gm/Id table points from below the pfet's peak
 
 Latch noise estimate
    The latch term of ``comparator_noise`` used a typed 5 fF and a typed integration gain of 5, and it counted only the precharge kT/C, which gave 0.037 mV at ff_hot. Measured on the circuit, each integrating node (``mid_n``, ``mid_p``) holds 3.4 to 4.1 fF at the start of evaluation, the StrongARM pair starts at a gm/Id near 3.2 (tt) with a thermal noise factor of 1.8 in the kit's model, and the gain from the pair's gates to the integrating nodes is 4.0 to 6.0. The pair's drain noise integrated over the short window is the larger part, so the latch term is now 0.13 to 0.29 mV and input noise is 0.367 mV at ff_hot against the 0.4 mV row. The bench now derives the capacitance, the noise factor and the gain at every corner, and prints no total when one of them is missing or not physical.
+
 Carries bench stopped at every time point
    The carries bench stops its transient after each code with ``stop when time > T``. In a first trial on an RC circuit, that condition stayed true after the first stop, so every ``resume`` ran exactly one more time point and stopped again. The script now deletes the condition and sets the next one before each ``resume``, and it refuses a code read more than 10 ns after its stop time.
+
 Latch decided the wrong way on the first extraction
    The first layout put the latch beside the preamplifier, where the clock and latch_n ran on neighbouring m3 tracks for longer than the clock and latch_p. The extraction gave 1.27 fF from the clock to latch_n and 0.94 fF to latch_p, and ``comparator_delay`` at tt on the extracted comparator decided +1 mV after -100 mV as a 0. With that one capacitor set to 0.94 fF by hand in the extracted netlist, the same run decided correctly in 0.83 ns. The latch now sits above the resistors and is mirrored about the preamplifier's axis with everything that touches its nodes, and the clock comes down the axis on m4. The two capacitors are now 0.45 and 0.46 fF, and the extracted comparator decides in 0.84 ns at tt and 1.18 ns at ss_hot.
 

@@ -12,6 +12,7 @@ set ibias 10e-6
 set tail_ratio 4
 set tail_mirror_min 0.88
 set finger_width 2.0
+set pair_finger_step 4
 set pair_area_min 22.0
 set pair_gmid_ff_hot_min 15.4
 set pair_gmid_ff_hot_goal 16.5
@@ -87,7 +88,8 @@ proc micro {value} {format %.2f [expr {$value * 1e6}]}
 # Rules
 
 puts "Rules"
-puts "  pair: fewest $finger_width um fingers for WL >= $pair_area_min um^2, at the grid L with the lowest\
+puts "  pair: fewest $finger_width um fingers, a multiple of $pair_finger_step for the two-row ABBA common centroid,\
+    for WL >= $pair_area_min um^2, at the grid L with the lowest\
     VGS at ss_cold among those whose gm/Id at ff_hot is >= $pair_gmid_ff_hot_goal (within 5 mV, the longer L)"
 puts "  tail and diode: $tail_ratio units and 1 unit of $unit_fingers x $finger_width um at the shortest grid L whose tail,\
     at the diode's VGS and VDS 0.2 V, carries at least [expr {round($tail_mirror_min * 100)}]% of $tail_ratio times ibias"
@@ -102,6 +104,7 @@ puts [format "  %6s %7s %8s %8s %8s %8s %12s" L fingers WL gm/Id ff_hot ss_cold 
 set pair {}
 foreach length $lengths {
     set fingers [expr {int(ceil($pair_area_min / ($finger_width * $length) - 1e-9))}]
+    set fingers [expr {$pair_finger_step * int(ceil($fingers / double($pair_finger_step)))}]
     set width [expr {$fingers * $finger_width}]
     set density [expr {$pair_current / $width}]
     set row [list $length $fingers [expr {$width * $length}]]

@@ -7,6 +7,8 @@ import re
 import sys
 from fractions import Fraction
 
+from records import read_records
+
 CODES_FILE = "convert_codes.txt"
 LOG_FILE = "run.log"
 RUN_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
@@ -28,21 +30,9 @@ def parse_dither(text, where):
 
 
 def read_codes(path):
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CodesError(f"cannot read {path}: {error}") from None
-
     levels = {}
-    for number, line in enumerate(lines, start=1):
-        where = f"{path}:{number}"
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        words = text.split()
-        if len(words) != 3:
-            raise CodesError(f"{where}: expected 'level_v dither_lsb code', got {len(words)} fields")
+    for where, words in read_records(path, ("level_v", "dither_lsb", "code"), CodesError):
+        text = " ".join(words)
         level_text, dither_text, code_text = words
         try:
             level = float(level_text)

@@ -5,6 +5,8 @@ import math
 import os
 import sys
 
+from records import read_records
+
 LEVELS_FILE = "residue_levels.txt"
 FULL_CODES = 1024
 LSB = 2.0 / FULL_CODES
@@ -25,21 +27,9 @@ def dac_voltage(code):
 
 
 def read_levels(path):
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ResidueError(f"cannot read {path}: {error}") from None
-
     rows = []
-    for number, line in enumerate(lines, start=1):
-        where = f"{path}:{number}"
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        words = text.split()
-        if len(words) != 3:
-            raise ResidueError(f"{where}: expected 'level_v code residue_v', got {len(words)} fields")
+    for where, words in read_records(path, ("level_v", "code", "residue_v"), ResidueError):
+        text = " ".join(words)
         try:
             level, code_value, residue = (float(word) for word in words)
         except ValueError:

@@ -1,12 +1,11 @@
 import math
 import os
 import shutil
-import subprocess
-import sys
 import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from post_script import ROOT, figures, run as run_script
+
 SCRIPT = os.path.join(ROOT, "benches", "convert_post.py")
 CASES = os.path.join(ROOT, "tests", "cases", "convert")
 
@@ -16,23 +15,7 @@ DITHERS = [-0.375, -0.125, 0.125, 0.375]
 
 
 def run(*arguments, folder=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = folder
-    return subprocess.run(
-        [sys.executable, SCRIPT, *arguments],
-        capture_output=True, text=True, cwd=ROOT, env=environment,
-    )
-
-
-def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            values[name] = float(number)
-    return values
+    return run_script(SCRIPT, *arguments, folder=folder)
 
 
 class Measures(unittest.TestCase):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits.
+The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits, and a third reading of the first landing's measurements raised cases 12 to 19.
 
 Findings
 --------
@@ -87,7 +87,7 @@ Cases from the second reading
 Cases from the third reading
 ----------------------------
 
-A third reading took the first landing's measurements and worked cases by hand before the corners and the layout were closed.
+These cases came from the first landing's measurements, worked by hand before the corners and the layout were closed.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,95 @@ A third reading took the first landing's measurements and worked cases by hand b
      - The ``carries`` bench brackets each transition into codes 256, 512 and 768 by 3 LSB and searches it by bisection on the whole converter.
      - ``carries`` at every corner, rows ``carry_missing_codes`` and ``carry_error``.
 
+Crossings of the ranges
+-----------------------
+
+The four corners of ``make check`` tie the passives to the transistors (high at the slow corners, low at the fast one) and the supply to the process. ``make crossings`` runs the shortest bench of each block once at four more corners, defined in ``signoff/crossings/crossings.toml``, which CI does not run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 10 10 46
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Why
+   * - ss_cold_rc_low
+     - slow
+     - 1.71 V
+     - 0 C
+     - slow and cold at low supply, with the passives crossed against the transistors
+   * - ff_hot_low_supply
+     - fast
+     - 1.71 V
+     - 100 C
+     - the most leakage on the held plates with the least gate drive on the switches
+   * - ss_hot_rc_low
+     - slow
+     - 1.71 V
+     - 100 C
+     - the least preamplifier gain (slow pair, low load resistors, hot) with the weakest switches
+   * - ff_cold_rc_high
+     - fast
+     - 1.89 V
+     - 0 C
+     - the largest loads and array with the highest supply, which gives the highest gain and the longest array time constant
+
+``make crossings`` on commit 4110423 (schematic sampler, drivers and array, extracted comparator) printed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - ss_cold_rc_low
+     - ff_hot_low_supply
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - decision time, ns (at most 10)
+     - 1.09
+     - 0.81
+     - 1.12
+     - 0.66
+   * - preamplifier gain (at least 7)
+     - 8.96
+     - 8.02
+     - 7.78
+     - 11.69
+   * - preamplifier output common mode, V
+     - 1.29
+     - 1.24
+     - 1.26
+     - 1.31
+   * - 256-unit step left at 28 ns, LSB (at most 0.25)
+     - 0.00005
+     - 0
+     - 0
+     - 0
+   * - held top plate drift, LSB (at most 0.1)
+     - 0.002
+     - 0.027
+     - 0.004
+     - 0.001
+   * - residue deviation, LSB (at most 0.3)
+     - 0.08
+     - 0.14
+     - 0.25
+     - 0.20
+   * - residue gain, %
+     - 3.75
+     - 4.19
+     - 3.97
+     - 2.95
+   * - track time-constant spread, ns (at most 0.6, listed)
+     - 0.88
+     - 0.81
+     - 0.98
+     - 1.01
+
+Every block works at every crossing, and every row met at the four corners of ``make check`` is met here too. The preamplifier gain comes closest to its row at ss_hot_rc_low (7.78 against 7). The time-constant spread misses as it does at the corners of ``make check``.
+
 Design failures met on the way
 ------------------------------
 
@@ -154,7 +243,7 @@ Sampler charge injection bows the transfer curve
    The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow, and the pfet was cut to 50 um, which left 0.50 LSB in ``convert`` and a spread of 1.44 ns at ss_cold. The ``residue`` bench then put the bow at 0.55 LSB at tt and 0.83 LSB at ff_hot, against its 0.3 LSB row. Runs of the residue bench at tt with the sampler changed one item at a time located the cause. With an ideal switch in its place the bow fell to 0.05 LSB, so the sampler made all of it. Removing the switches' junctions changed nothing, and neither did slower gate edges (0.60 LSB), half-size dummies clocked in antiphase (0.63 LSB) or the same dummies with the nfet's dummy clocked after the nfet opened (0.55 LSB). The pfet opened one inverter delay before the nfet, and its channel charge then ran back to the input through the nfet by an amount that depended on how well the nfet conducted at that input. With the pfet's gate taken through two more inverters, so that the nfet opens first, the same sampler read 0.35 LSB at tt and 0.22 LSB at ff_hot. The pfet's gate area sets most of what is left, so the pfet went to 40 um and the nfet to 60 um, and with the array unit at 3 um both scaled to 56 and 85 um.
 
 Track time-constant spread out of reach
-   The spread of the sampler's track time constant over 0.4 to 1.4 V is held to 0.6 ns at every corner, and it is worst at the slow corners, where at 1.71 V and an input of 0.9 V both switches sit near threshold. Three attempts were recorded, each from the ``sampler`` bench's time-constant part at ss_cold (schematic, 2.5 um unit). A 200 um pfet_01v8_lvt with the nfet opening first gave 0.57 ns, but a residue bow of 2.2 LSB at tt and a gain error of 9.3 % at ff_hot in the ``residue`` bench. A pfet_01v8 at L 0.15 in place of the LVT device (50 um, and 200 um with an 80 um nfet) bowed the residue by only 0.08 LSB, but it barely conducts at 0.9 V and 1.71 V, so the spread grew to 2.6 ns and 1.29 ns, the latter with a gain error of 5.0 % at tt. A wider nfet (40 um LVT pfet with an 80 um nfet) gave 1.30 ns with 0.23 LSB of bow and 4.7 % of gain error at ff_hot. The spread, the bow and the gain error pull against each other through the switches' size, and the row stays listed with its best figure.
+   The spread of the sampler's track time constant over 0.4 to 1.4 V is held to 0.6 ns at every corner, and it is worst at the slow corners, where at 1.71 V and an input of 0.9 V both switches sit near threshold. Three attempts were recorded, each from the ``sampler`` bench's time-constant part at ss_cold (schematic, 2.5 um unit). A 200 um pfet_01v8_lvt with the nfet opening first gave 0.57 ns, but a residue bow of 2.2 LSB at tt and a gain error of 9.3 % at ff_hot in the ``residue`` bench. A pfet_01v8 at L 0.15 in place of the LVT device (50 um, and 200 um with an 80 um nfet) bowed the residue by only 0.08 LSB, but it barely conducts at 0.9 V and 1.71 V, so the spread grew to 2.6 ns and 1.29 ns, the latter with a gain error of 5.0 % at tt. A wider nfet (40 um LVT pfet with an 80 um nfet) gave 1.30 ns with 0.23 LSB of bow and 4.7 % of gain error at ff_hot. The spread, the bow and the gain error pull against each other through the switches' size. The landed sampler (56 um LVT pfet, 85 um nfet, 3 um unit) spreads by 0.82 to 1.36 ns over the four corners, ss_hot worst, and the row stays listed with that best figure.
 
 Time constants from a cut deck
    Early sampler variants were run from a copy of the signed-off deck with its second transient cut off, to save time. That also cut the corner's parameter lines, which sign-off places after ``.endc``, so those runs were at 1.8 V and not 1.71 V, and the spread at ss_cold read 0.93 ns where the whole deck gave 1.44 ns. Copies now keep everything after ``.endc``.
@@ -166,7 +255,7 @@ Noise bench on the extraction
    The hold inductors of ``comparator_noise`` were 1 MH, and on the extracted comparator the gain transient stopped at tt and ss_cold with "timestep too small" at its first step. At 1 kH they still hold the nodes in the operating point and are open at 5 GHz, and every corner runs.
 
 Convert bench run time
-   The first ``convert`` run took 30 minutes at tt, because its 0.1 ns print step also capped ngspice's largest time step at 0.1 ns. A 5 ns largest step moved no settled top-plate voltage by more than 4 uV over one conversion. With that step and the KLU solver, the bench takes 520 to 590 s of analysis time a corner in ``make check``.
+   The first ``convert`` run took 30 minutes at tt, because its 0.1 ns print step also capped ngspice's largest time step at 0.1 ns. A 5 ns largest step moved no settled top-plate voltage by more than 4 uV over one conversion. With that step and the KLU solver, the bench takes 520 to 590 s of analysis time a corner in ``make check``. With the 3 um array it took 803 to 954 s a corner, with eight simulations sharing the machine.
 
 d_cosim output width
    The d_cosim shim reads each output bit with a 32-bit shift, so bits above 31 of the output vector were lost. The wrapper now carries 32 bits and up_p is made in SPICE from up_n through an inverting bridge, which also keeps the pair free of skew.

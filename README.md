@@ -13,51 +13,63 @@ Jurvane is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130. It reads 
                                         ▲ clk, rst_n  └─► data[9:0], valid
 ```
 
-The input is sampled on the top plates of two binary arrays of 512 MIM units each. A resistively loaded NMOS preamplifier and a StrongARM latch resolve one bit a cycle, and each bit moves one capacitor's bottom plates from vcm to the references, up on one side and down on the other. The first bit needs no switching.
+The input is sampled on the top plates of two binary arrays of 512 MIM units of 3 x 3 um each (10.2 pF a side). A resistively loaded NMOS preamplifier and a StrongARM latch resolve one bit a cycle, and each bit moves one capacitor's bottom plates from vcm to the references, up on one side and down on the other. The first bit needs no switching.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jurvane.toml` as `make check` runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator rows are simulated on its extracted layout, and the whole-converter rows were recorded with the comparator's schematic, before the layout was drawn.
+Every figure below comes from one run of every bench of `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one: `signoff sim -j 8 signoff/jurvane.toml comparator_offset comparator_delay comparator_noise convert carries residue sampler dac_settling` on commit 4110423, the same benches, corners and seeds that `make check` runs. The worst corner is named. The comparator is simulated on its extracted layout (capacitance only) wherever it appears, in the whole converter too. The sampler, the drivers and the array are schematics with estimated wire loads.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.57 mV | tt, 30 fixed-seed mismatch samples | extracted layout |
+| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.57 mV, stretch missed | tt, 30 fixed-seed mismatch samples | extracted layout |
 | Decision time at 1 mV overdrive | at most 10 ns | 1.18 ns | ss_hot | extracted layout |
-| Comparator input noise (estimate) | at most 0.4 mV rms | 0.16 mV | ff_hot | extracted layout, .noise of the preamplifier plus a latch estimate |
-| DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.50 LSB | tt | schematic, whole converter |
-| DC error of eight inputs after an end-point fit | at most 2 LSB | 0.74 LSB | ff_hot | schematic, whole converter |
-| End-point gain error | reported | 2.8 to 4.8 % | ss_cold to ff_hot | schematic, whole converter |
-| Power from the supply and references at 1 MS/s | at most 300 uW | 72 uW | tt | schematic, whole converter |
+| Comparator input noise (estimate) | at most 0.4 mV rms | 0.25 mV | ff_hot | extracted layout, .noise of the preamplifier plus a latch estimate |
+| DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.40 LSB | tt | whole converter, extracted comparator |
+| DC error of eight inputs after an end-point fit | at most 2 LSB | 0.40 LSB | tt (0.23 to 0.37 LSB at the others) | whole converter, extracted comparator |
+| End-point gain error | reported | 2.8 to 4.5 % | ss_cold to ff_hot | whole converter, extracted comparator |
+| Power from the supply and references at 1 MS/s | at most 300 uW | 75 uW | tt | whole converter, extracted comparator |
 | SNDR near Nyquist | at least 56 dB (stretch 58 dB) | not measured | | the model is not built yet |
 | Model against transistor codes | at most 1 LSB | not measured | | the model is not built yet |
 | Logic bench, reset, flow slack and routing | | not measured | | not built yet |
 | Comparator area | reported | 3225 um2 | | drawn layout, bounding box |
 
-The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. The convert bench takes 520 to 590 s of analysis time a corner on one thread (its `run_time_s` figure, from the same run). Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
+The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, so `make check` ends `SIGNOFF OPEN`.
 
-Figures of our own, from the same run:
+Rows and figures of our own, from the same run:
 
-| Figure | Result | Where |
-|---|---|---|
-| 256-unit step, distance from final value 28 ns after release (row, at most 0.25 LSB) | 0.0006 LSB, time constant 2.3 ns | ss_cold |
-| Held top plate, change between cycles 6 and 15 with a moving input (row, at most 0.1 LSB) | 0.002 LSB | ff_hot |
-| Sampler time constant spread over 0.4 to 1.4 V (budget 0.6 ns, stretch) | 0.59 to 1.44 ns, missed at three corners | ss_cold |
-| Sampler tracking of a near-Nyquist sine after offset, gain and delay (stretch) | 0.49 to 1.74 LSB | ss_cold |
-| Preamplifier gain (row, at least 7), output common mode | 8.0 to 11.1, 1.11 to 1.42 V | ff_hot, ss_hot (extracted layout) |
-| Top-plate common mode at the comparator's decisions | 0.894 to 0.897 V | all corners |
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Settled residue less the ideal one, deviation from its end-point line over eleven levels | at most 0.3 LSB | 0.24 LSB | tt (0.06 to 0.18 LSB at the others) |
+| End-point gain error, so that full scale stays above the -0.5 dBFS sine | at most 5 % | 4.50 % | ff_hot |
+| Preamplifier gain, output common mode | gain at least 7 | 8.0 to 11.1, 1.11 to 1.42 V | ff_hot, ss_hot |
+| Missing codes at the carries into 256, 512 and 768 | none | none | every corner |
+| Largest distance of a carry's edge from the end-point line | at most 2 LSB | 0.56 LSB | ss_hot |
+| 256-unit step, distance from its final value 28 ns after release | at most 0.25 LSB | 0.001 LSB, time constant 2.4 ns | ss_cold |
+| Held top plate, change between cycles 6 and 15 with a moving input | at most 0.1 LSB | 0.003 LSB | ss_hot |
+| Sampler track time-constant spread over 0.4 to 1.4 V | at most 0.6 ns | 1.36 ns, missed at every corner (listed) | ss_hot |
+| Sampler tracking of a near-Nyquist sine after offset, gain and delay | reported | 0.37 to 1.96 LSB | ss_cold |
+| Top-plate common mode at the comparator's decisions | reported | 0.890 to 0.894 V | all corners |
+| Convert bench, analysis time a corner on one thread | reported | 803 to 954 s | tt |
+| Carries bench, wall time a corner on one thread | reported | 555 to 610 s | ss_cold |
+
+The track time-constant spread is out of reach with CMOS transmission gates at 1.71 V. Both switches sit near threshold in the middle of the range, and switches wide enough to meet 0.6 ns bow the residue and raise the gain error past their rows (see the design review for the three attempts).
+
+### Front end
+
+The residue bench (`benches/residue.sp`) holds eleven unequally spaced DC levels over ±0.95 V on both samplers, arrays and drivers with the comparator attached, in the real sample and preamp_en timing. For each level it sets the drivers from sources to the level's ideal code and reads the differential top plates just before the last decision would be taken, with the preamplifier on and the array balanced. Bit 0 of a code switches nothing, so `benches/residue_post.py` subtracts the ideal residue Vin - Vdac(D) before it fits the end-point line and reports the largest deviation and the fitted gain.
+
+The sampler's nfet opens two inverter delays after sample falls and its pfet three. When the pfet opened first, its channel charge ran back to the input through the still conducting nfet by an amount that depended on the input, and the residue bowed by 0.55 LSB at tt and 0.83 LSB at ff_hot.
 
 ### Major carries
 
-The eight DC inputs lie far from the major carries, so the carries bench (`benches/carries.py` around `benches/carries.sp`) converts next to them on the same top level as convert. It runs one ngspice session, whose transient stops after every code so that the script can pick the next input. Two conversions at the middles of codes 128 and 896 place the end-point line. For each of codes 256, 512 and 768 we then bisect the input over 3 LSB either side of the line's edge into the code, and every conversion tells whether the code is below, at or above it. The search ends when both edges of the code lie in brackets of 0.375 LSB, and the middle of each bracket is taken as the edge. A code that is still not seen when the bracket has closed below 0.1 LSB counts as missing. A healthy edge can lie close to 1 LSB from the line, because the end points are quantized and the transfer bows, hence the window of 3 LSB. The bench takes 20 to 23 conversions a corner (about 12 to 15 s each on one thread).
+The eight DC inputs lie far from the major carries, so the carries bench (`benches/carries.py` around `benches/carries.sp`) converts next to them on the same top level as convert. It runs one ngspice session, whose transient stops after every code so that the script can pick the next input. Two conversions at the middles of codes 128 and 896 place the end-point line. For each of codes 256, 512 and 768 we then bisect the input over 3 LSB either side of the line's edge into the code, and every conversion tells whether the code is below, at or above it. The search ends when both edges of the code lie in brackets of 0.375 LSB, and the middle of each bracket is taken as the edge. A code that is still not seen when the bracket has closed below 0.1 LSB counts as missing. A healthy edge can lie close to 1 LSB from the line, because the end points are quantized and the transfer bows, hence the window of 3 LSB. The bench takes 21 conversions a corner, within 0.19 LSB of the true edges.
 
-| Corner | Missing codes (row, none allowed) | Largest edge distance from the line (row, at most 2 LSB) | Conversions | Wall time |
+| Corner | Missing codes | Largest edge distance from the line | Conversions | Wall time |
 |---|---|---|---|---|
-| tt | 0 | 0.69 LSB (code 256) | 22 | 337 s |
-| ss_cold | 0 | 0.19 LSB | 21 | 318 s |
-| ss_hot | 0 | 0.19 LSB | 21 | 284 s |
-| ff_hot | 0 | 0.44 LSB (code 768) | 21 | 299 s |
-
-These come from `signoff sim signoff/jurvane.toml carries --corner CORNER` on the schematic, and are within 0.19 LSB of the true edges.
+| tt | 0 | 0.19 LSB | 21 | 603 s |
+| ss_cold | 0 | 0.19 LSB | 21 | 610 s |
+| ss_hot | 0 | 0.56 LSB (code 768) | 21 | 565 s |
+| ff_hot | 0 | 0.19 LSB | 21 | 555 s |
 
 ## Comparator layout
 
@@ -72,7 +84,7 @@ The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | one supply for the analog blocks and the logic |
-| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V, about 7.3 pF sampled load on each |
+| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V, about 10.4 pF sampled load on each |
 | vrefp, vcm, vrefn | input | 1.4, 0.9, 0.4 V | DAC references |
 | ibias | input | 10 uA | current into the pin, taken by an NMOS diode |
 | clk | input | 16 MHz | 50% duty cycle |
@@ -104,6 +116,6 @@ make test       # unit tests
 make check      # the test command: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make check` is what CI runs (`.ci/run`). A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`.
+`make check` is what CI runs (`.ci/run`). A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
 
 `make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables, with the rule behind each choice. It exits 1 while a target is missed on the tables, as the headroom and mirror-ratio targets are now (see Design review, section Design failures met on the way).

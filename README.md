@@ -116,6 +116,6 @@ make test       # unit tests
 make check      # the test command: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make check` is what CI runs (`.ci/run`). A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
+`make check` is what CI runs (`.ci/run`). On a clean clone of commit 3c55f21 with HOME unset, `.ci/run` took 24 minutes on 8 cores, most of it the four convert runs (813 to 928 s each on one thread) and the four carries runs side by side. It ended `SIGNOFF PASS` on the comparator's configuration and `SIGNOFF OPEN` on the converter's. A 2-core machine should take two to three times as long. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
 
 `make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables, with the rule behind each choice. It exits 1 while a target is missed on the tables, as the headroom and mirror-ratio targets are now (see Design review, section Design failures met on the way).

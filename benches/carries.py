@@ -8,6 +8,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_run import FAILURE, NUMBER  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join("benches", "carries.sp")
 SESSION_DECK = "carries_session.sp"
@@ -36,15 +39,6 @@ INPUT_TOLERANCE_V = 5e-6
 BITS = tuple(range(9, -1, -1))
 SAVED = " ".join([f"data{bit}" for bit in BITS] + ["valid", "diff"])
 
-# ngspice only reports these, and goes on with whatever it has
-FAILURE = re.compile(
-    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"timestep too small|no such (command|vector|variable)|is not a valid .* line|"
-    r"^\s*undefined parameter|unable to open|cannot open|message: .*(failed to|cannot open|mismatched)|"
-    r"^too (few|many) parameters|^warning(?: from checkvalid|: (upper|lower) limit| : ic on non-existent)",
-    re.I,
-)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 READ_LINE = re.compile(r"^carries_read\s+(.*)$")
 
 

@@ -1,0 +1,83 @@
+"""Batch ngspice runs for the command benches, and the figures their decks print."""
+
+import os
+import re
+import shlex
+import subprocess
+
+# ngspice only reports these, and goes on with whatever it has
+FAILURE = re.compile(
+    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"timestep too small|no such (command|vector|variable)|is not a valid .* line|"
+    r"^\s*undefined parameter|unable to open|cannot open|message: .*(failed to|cannot open|mismatched)|"
+    r"^too (few|many) parameters|^warning(?: from checkvalid|: (upper|lower) limit| : ic on non-existent)",
+    re.I,
+)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def ngspice_command():
+    return shlex.split(os.environ.get("NGSPICE", "ngspice"))
+
+
+def run_deck(folder, name, text, timeout_s=600):
+    """Write name.sp in folder, run it in batch on one thread and return its log's lines.
+
+    A non-zero exit, a time-out or any line that ngspice uses for a failure raises.
+    """
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
+        handle.write("set num_threads=1\n")
+    try:
+        with open(log, "w", encoding="utf-8") as output:
+            result = subprocess.run(
+                [*ngspice_command(), "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                stderr=subprocess.STDOUT, timeout=timeout_s, check=False,
+            )
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice ran longer than {timeout_s} s") from None
+    except OSError as error:
+        raise SpiceError(f"{name}: cannot start ngspice: {error}") from None
+    with open(log, encoding="utf-8", errors="replace") as handle:
+        lines = handle.read().splitlines()
+    for line in lines:
+        if FAILURE.search(line):
+            raise SpiceError(f"{name}: ngspice printed: {line.strip()[:200]}")
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    return lines
+
+
+def figures(lines, names, source="deck"):
+    """The value printed as 'name = number' for each of names. A name missing or printed twice raises."""
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise SpiceError(f"{source}: {match[1]} printed twice")
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{source}: no {', '.join(missing)} in the output")
+    return found
+
+
+def deck_header(header, netlist, title):
+    """First lines of a deck that simulates the cells under signoff."""
+    return [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
+
+
+def environment(name, error=SpiceError):
+    value = os.environ.get(name)
+    if not value:
+        raise error(f"{name} is not set; the bench runs under signoff")
+    return value

@@ -9,7 +9,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice_run import FAILURE, NUMBER  # noqa: E402
+from spice_run import FAILURE, NUMBER, SpiceError, flatten  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join("benches", "carries.sp")
@@ -184,27 +184,11 @@ def report(line, carries):
 
 # ngspice session
 
-def flatten(path, root=ROOT, seen=()):
-    """The deck's text with $ROOT filled in and the project's own .include files read in."""
-    if path in seen:
-        raise CarriesError(f"{path} includes itself")
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CarriesError(f"cannot read {path}: {error}") from None
-    lines = []
-    for line in re.sub(r"\$ROOT\b|\$\{ROOT\}", root, text).split("\n"):
-        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
-        if match and os.path.abspath(match[1]).startswith(root + os.sep):
-            lines.append(flatten(os.path.abspath(match[1]), root, (*seen, path)))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def session_deck(header, netlist, corner, root=ROOT):
-    body = flatten(os.path.join(root, DECK), root).split("\n")[1:]
+    try:
+        body = flatten(os.path.join(root, DECK), root).split("\n")[1:]
+    except SpiceError as error:
+        raise CarriesError(str(error)) from None
     body = [line for line in body if line.strip().lower() != ".end"]
     return "\n".join(
         [f"* carries session at {corner}", f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""]

@@ -21,6 +21,25 @@ class SpiceError(Exception):
     pass
 
 
+def flatten(path, root, seen=()):
+    """The deck's text with $ROOT filled in and the project's own .include files read in."""
+    if path in seen:
+        raise SpiceError(f"{path} includes itself")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in re.sub(r"\$ROOT\b|\$\{ROOT\}", root, text).split("\n"):
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and os.path.abspath(match[1]).startswith(root + os.sep):
+            lines.append(flatten(os.path.abspath(match[1]), root, (*seen, path)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def ngspice_command():
     return shlex.split(os.environ.get("NGSPICE", "ngspice"))
 
@@ -34,8 +53,12 @@ def run_deck(folder, name, text, timeout_s=600):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
-        handle.write("set num_threads=1\n")
+    # Under signoff, SPICE_USERINIT_DIR names its start-up file (one thread, HSPICE
+    # compatibility for the kit's models). A .spiceinit in the run folder would
+    # take its place, so one is written only where there is none.
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
+            handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     try:
         with open(log, "w", encoding="utf-8") as output:
             result = subprocess.run(

@@ -42,10 +42,11 @@ def corner():
             values[name] = float(text)
         except ValueError:
             raise ModelError(f"SIGNOFF_{name.upper()} '{text}' is not a number") from None
-    seed = os.environ.get("SIGNOFF_SEED", "1")
-    if not seed.isdigit():
+    # A run with no mismatch sample has an empty seed, and its noise takes seed 0
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed and not seed.isdigit():
         raise ModelError(f"SIGNOFF_SEED '{seed}' is not a number")
-    values["seed"] = int(seed)
+    values["seed"] = int(seed or 0)
     for path in (values["header"], values["netlist"]):
         if not os.path.isfile(path):
             raise ModelError(f"{path} does not exist")

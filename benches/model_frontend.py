@@ -242,10 +242,11 @@ def parameters(values, references):
             before, latch, after = (values[f"{kind}_{side}{bit}"] for kind in ("before", "latch", "after"))
             step = after - before
             weight = step / steps[up]
-            if not 0.0 < weight < 1.0:
+            # A capacitor that moves nothing is a finding for the model to show, not a failed run
+            if not -0.01 < weight < 1.0:
                 raise FrontEndError(f"capacitor {bit} moves top_{side} by {step * 1e3:.3f} mV, weight {weight:.5f}")
             result["weight"][side][bit] = weight
-            result["settle"][side][bit] = (after - latch) / step
+            result["settle"][side][bit] = (after - latch) / step if abs(weight) > 1e-4 else 0.0
 
         moved = values[f"charge_after_{side}"] - values[f"charge_before_{side}"]
         if moved <= 0.0:

@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 VERILATOR ?= verilator
 
-LOGIC_RTL := rtl/sar_logic.sv
+LOGIC_RTL := rtl/clock_gate.sv rtl/sar_logic.sv
 LOGIC_COSIM_RTL := rtl/sar_logic_cosim.sv
 LOGIC_COSIM_DIR := $(BUILD)/cosim
 LOGIC_COSIM_SO := $(LOGIC_COSIM_DIR)/sar_logic_cosim.so
@@ -13,7 +13,7 @@ LOGIC_SMOKE_DIR := $(LOGIC_COSIM_DIR)/smoke
 BUILD_TARGETS += $(LOGIC_COSIM_SO)
 TEST_TARGETS += logic-test
 
-.PHONY: logic-test logic-lint logic-tb logic-smoke
+.PHONY: logic-test logic-lint logic-tb logic-smoke logic-reset-test logic-flow-test logic-flow
 
 # d_cosim library
 # vlnggen names its output after the first .v argument and exits 0 even when
@@ -33,10 +33,10 @@ $(LOGIC_COSIM_SO): $(LOGIC_RTL) $(LOGIC_COSIM_RTL) mk/logic.mk
 		|| { rm -f $@; echo "unexpected d_cosim port map in $(LOGIC_COSIM_DIR)/sar_logic_cosim_obj_dir"; exit 1; }
 
 # Unit tests
-logic-test: logic-lint logic-tb logic-smoke
+logic-test: logic-lint logic-tb logic-smoke logic-reset-test logic-flow-test
 
 logic-lint:
-	$(VERILATOR) --lint-only -Wall $(LOGIC_RTL)
+	$(VERILATOR) --lint-only -Wall --top-module sar_logic $(LOGIC_RTL)
 
 logic-tb: $(LOGIC_RTL) tests/sar_logic_tb.sv
 	mkdir -p $(BUILD)/logic
@@ -57,3 +57,14 @@ logic-smoke: $(LOGIC_COSIM_SO) spice/sar_logic.spice tests/cosim_smoke.sp
 	@grep -E 'conversion|delay_ns|rise_ns|failures' $(LOGIC_SMOKE_DIR)/cosim_smoke.log
 	@grep -qx 'cosim_smoke failures 0' $(LOGIC_SMOKE_DIR)/cosim_smoke.log \
 		|| { echo "cosim_smoke did not pass"; exit 1; }
+
+# Reset bench on clean and faulty copies of the RTL, and the flow's report reader
+logic-reset-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_logic_reset.py'
+
+logic-flow-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_flow_figures.py'
+
+# OpenROAD flow by hand, in build/flow/orfs
+logic-flow:
+	flow/run.sh

@@ -80,8 +80,13 @@ module sar_logic (
                     released[i] <= 1'b1;
         end
 
-    // The enable only changes while clk is low, so the gated clock has no glitch
-    assign latch_clk = clk & latch_en;
+    // latch_en changes just after a falling edge, while the gate's latch is
+    // open, so latch_clk is exactly the high half of each enabled cycle.
+    clock_gate latch_gate (
+        .clock       (clk),
+        .enable      (latch_en),
+        .gated_clock (latch_clk)
+    );
 
     // Every register resets to zero, which is also where Verilator starts,
     // so the cosim outputs are in the reset state before the first clock edge.

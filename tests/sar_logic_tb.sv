@@ -98,10 +98,13 @@ module sar_logic_tb;
         return (^{sample, preamp_en, latch_clk, hold_cm, up_p, up_n, data, valid}) !== 1'bx;
     endfunction
 
-    task automatic check_tracking_reset(input string when);
+    // The clock gate holds its enable while clk is high, so a reset in the
+    // high half of a latch cycle lets that one pulse run to the falling edge.
+    task automatic check_tracking_reset(input string when, input bit pulse_may_finish = 1'b0);
         check(outputs_known(), {"unknown output ", when});
-        check(sample === 1'b1 && preamp_en === 1'b0 && latch_clk === 1'b0 && valid === 1'b0,
+        check(sample === 1'b1 && preamp_en === 1'b0 && valid === 1'b0,
               {"control outputs not in tracking state ", when});
+        check(latch_clk === 1'b0 || (pulse_may_finish && clk === 1'b1), {"latch_clk high ", when});
         check(hold_cm === 9'h1ff, {"hold_cm not all high ", when});
         check(data === 10'd0, {"data not cleared ", when});
         check(up_p === ~up_n, {"up_p is not the inverse of up_n ", when});
@@ -173,7 +176,7 @@ module sar_logic_tb;
         edges_since_release = 0;
         converting = 1'b0;
         expected_data = '0;
-        #1 check_tracking_reset("1 ns into reset");
+        #1 check_tracking_reset("1 ns into reset", 1'b1);
         repeat (cycles) @(negedge clk);
         #10 rst_n = 1'b1;
         converting = 1'b1;

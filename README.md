@@ -30,7 +30,8 @@ Every figure below comes from one run of every bench of `signoff/jurvane.toml` a
 | Power from the supply and references at 1 MS/s | at most 300 uW | 75 uW | tt | whole converter, extracted comparator |
 | SNDR near Nyquist | at least 56 dB (stretch 58 dB) | not measured | | the model is not built yet |
 | Model against transistor codes | at most 1 LSB | not measured | | the model is not built yet |
-| Logic bench, reset, flow slack and routing | | not measured | | not built yet |
+| Logic bench | no failure | not measured | | the model is not built yet |
+| Logic reset, flow slack and routing | | met (see Logic) | | RTL in Icarus, and the routed logic |
 | Comparator area | reported | 3225 um2 | | drawn layout, bounding box |
 
 The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, so `make check` ends `SIGNOFF OPEN`.
@@ -79,6 +80,36 @@ The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic
 
 `make` writes build/layout/comparator.gds, and `make comparator-picture` redraws the picture above from it. The comparator's own configuration, `signoff/comparator.toml`, holds the layout to DRC, LVS and the decision-time row on the extraction.
 
+## Logic
+
+The SAR logic (`rtl/sar_logic.sv`) counts 16 clock cycles a conversion. Rising edges step the counter, sample and the output code, and falling edges take each decision and release the matching capacitor. latch_clk comes from a clock gate (`rtl/clock_gate.sv`). In synthesis it is the kit's sky130_fd_sc_hd__dlclkp_1, whose latch is open while clk is low, and in simulation the same latch and AND gate are written out. Its enable is a falling-edge register, so latch_clk is exactly the high half of cycles 6 to 15. A reset asserted during a latch pulse lets that one pulse run to the falling edge.
+
+`flow/run.sh` runs the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/constraint.sdc`, at a period of 62.5 ns with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate, early and late. The flow's final step also writes the worst setup and hold slack of each corner (`flow/corner_report.tcl`), and `flow/figures.py` reads them, the detailed router's last violation count (checked against its DRC report), the power of both corners and the area. Under signoff the flow works in `$SIGNOFF_DIR`, and `make logic-flow` runs it by hand in build/flow/orfs. The ports are timed against the analog side as follows.
+
+| Port | Budget | Reason |
+|---|---|---|
+| latch_clk | at most 2 ns after clk | part of the decision's budget |
+| decision | arrives 0.5 to 12.5 ns after a rising edge | 2 ns to latch_clk, at most 10 ns to decide and 0.5 ns for the comparator's output stage. It is taken at the falling edge. |
+| hold_cm, up_p, up_n, sample, preamp_en, data, valid | 28.5 ns of output delay against the next rising edge | the array settles for 28 ns and the driver takes 0.5 ns before latch_clk rises, which leaves the logic 2.75 ns after a falling edge |
+| rst_n | 10 ns to the synchroniser, no hold check | released through the two-stage synchroniser |
+
+The reset bench (`benches/logic_reset.sv`, run by `benches/logic_reset.sh` in Icarus) starts with every register unknown and stops with an error if any output but latch_clk is known before the first clock edge, because a starting value in the RTL would hide a missing reset. It asserts rst_n in the high half of the third cycle and releases it in a low half four cycles later. It samples every output bit each nanosecond from the falling edge after the assertion, when the clock gate has taken its reset enable, until 40 cycles after the release, and counts the bits that were ever x or z. `make test` also runs it on copies of the RTL where data loses its reset (10 unknown bits expected) and where hold gets a starting value (the bench must stop).
+
+The figures below come from `NUM_CORES=3 signoff sim signoff/jurvane.toml logic_flow --out build/sim_flow` and `signoff sim signoff/jurvane.toml logic_reset --out build/sim_reset` on commit 94ec1eb. The flow took 97 s of wall time on 3 cores.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Worst setup slack, slow corner | at least 0 ns | 0.309 ns (up_p[1], 2.75 ns after a falling edge) |
+| Worst hold slack, slow corner | at least 0 ns | 0.586 ns |
+| Worst setup slack, fast corner | at least 0 ns | 1.573 ns |
+| Worst hold slack, fast corner | at least 0 ns | 0.187 ns (removal of count[3] after the synchroniser) |
+| Detailed-route violations | none | 0 |
+| Power estimate at 16 MHz | reported | 46.6 uW slow, 65.7 uW fast |
+| Core area | reported | 4504 um2, with 2397 um2 in 249 cells (taps included) |
+| Output bits unknown in reset and for 40 cycles after release | none | 0 |
+
+The power comes from OpenSTA's default activity, with the clock toggling every half period and every input in 10 % of the cycles, propagated through the logic. The clock tree and the registers' clock pins take most of it.
+
 ## Ports
 
 | Port | Direction | Level | Description |
@@ -99,8 +130,9 @@ The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic
 | xschem | leaf cells: comparator, sampler, dac_driver |
 | layout | the comparator's layout as a Magic script, and the script that draws its picture |
 | spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
-| rtl | sar_logic in SystemVerilog and its Verilator wrapper for d_cosim |
-| benches | ngspice decks, the post scripts of convert and residue, and the carries bench's script |
+| rtl | sar_logic and its clock gate in SystemVerilog, and the Verilator wrapper for d_cosim |
+| flow | the OpenROAD flow's settings, constraints and script, and the reader of its reports |
+| benches | ngspice decks, the post scripts of convert and residue, the carries bench's script and the logic's reset bench |
 | tools/gmid | gm/Id table package in Tcl, its sweep, the check of the tables against the sweep data and the comparator sizing script |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, with their inputs in tests/cases |

@@ -15,7 +15,7 @@ from spice_run import SpiceError, environment  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, path) for path in
-           ("rtl/sar_logic.sv", "model/jurvane_model.sv", "model/jurvane_model_tb.sv")]
+           ("rtl/clock_gate.sv", "rtl/sar_logic.sv", "model/jurvane_model.sv", "model/jurvane_model_tb.sv")]
 
 # Coherent sine: an odd bin next to Nyquist, 499.756 kHz at 1 MS/s
 POINTS = 4096

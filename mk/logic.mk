@@ -11,9 +11,9 @@ LOGIC_COSIM_SO := $(LOGIC_COSIM_DIR)/sar_logic_cosim.so
 LOGIC_SMOKE_DIR := $(LOGIC_COSIM_DIR)/smoke
 
 BUILD_TARGETS += $(LOGIC_COSIM_SO)
-TEST_TARGETS += logic-test
+TEST_TARGETS += logic-test logic-bench-test
 
-.PHONY: logic-test logic-lint logic-tb logic-smoke logic-reset-test logic-flow-test logic-flow
+.PHONY: logic-test logic-lint logic-tb logic-smoke logic-reset-test logic-flow-test logic-flow logic-bench logic-bench-test
 
 # d_cosim library
 # vlnggen names its output after the first .v argument and exits 0 even when
@@ -68,3 +68,10 @@ logic-flow-test:
 # OpenROAD flow by hand, in build/flow/orfs
 logic-flow:
 	flow/run.sh
+
+# Self-checking bench around the model, as signoff runs it
+logic-bench:
+	bash benches/logic_bench.sh
+
+logic-bench-test:
+	bash tests/test_logic_bench.sh

@@ -30,7 +30,7 @@ Every figure below comes from one run of every bench of `signoff/jurvane.toml` a
 | Power from the supply and references at 1 MS/s | at most 300 uW | 75 uW | tt | whole converter, extracted comparator |
 | SNDR near Nyquist | at least 56 dB (stretch 58 dB) | not measured | | the model is not built yet |
 | Model against transistor codes | at most 1 LSB | not measured | | the model is not built yet |
-| Logic bench | no failure | not measured | | the model is not built yet |
+| Logic bench | no failure | met (see Logic) | | RTL in Icarus, inside the model with ideal parameters |
 | Logic reset, flow slack and routing | | met (see Logic) | | RTL in Icarus, and the routed logic |
 | Comparator area | reported | 3225 um2 | | drawn layout, bounding box |
 
@@ -110,6 +110,8 @@ The figures below come from `NUM_CORES=3 signoff sim signoff/jurvane.toml logic_
 
 The power comes from OpenSTA's default activity, with the clock toggling every half period and every input in 10 % of the cycles, propagated through the logic. The clock tree and the registers' clock pins take most of it.
 
+The logic bench (`benches/logic_bench.sv`, run by `benches/logic_bench.sh` or `make logic-bench`) drives the logic through 220 whole conversions in Icarus, inside the real-number model with its ideal parameters (`tests/cases/model/ideal.params`) and its noise off. Every code is then known from the ideal quantizer, floor(vd / LSB + 512) limited to 0 and 1023, because each DC level sits a quarter, half or three quarters of an LSB into its code. The levels include inputs of 1.01 to 1.2 V beyond either end of full scale, the end codes, mid-scale and both sides of every carry into a multiple of 128, and the rest are random with a fixed seed. In the middle of every half cycle we compare every output with the conversion timing, counted from the edge at which the synchroniser releases the logic. Every edge of an output must fall on a clock edge and give the value expected for the half cycle that it starts, so a glitch fails even when it lasts no time. On the released capacitors up_n must match both the expected code and the comparator's answers, and up_p must be its inverse. Six resets are asserted at random moments of random cycles, and the frame that follows each release must already be right in sequence and code. The bench prints `failures = N`, and the script fails when the run stopped early or checked fewer conversions than planned. Its last run printed `conversions = 220`, `checks = 92700` and `failures = 0` in under 2 s. With the planted fault `tests/faults/logic_skip_bit.patch`, which never takes bit 0 into the result, it printed `failures = 3753`.
+
 ## Ports
 
 | Port | Direction | Level | Description |
@@ -132,7 +134,7 @@ The power comes from OpenSTA's default activity, with the clock toggling every h
 | spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic and its clock gate in SystemVerilog, and the Verilator wrapper for d_cosim |
 | flow | the OpenROAD flow's settings, constraints and script, and the reader of its reports |
-| benches | ngspice decks, the post scripts of convert and residue, the carries bench's script and the logic's reset bench |
+| benches | ngspice decks, the post scripts of convert and residue, the carries bench's script and the logic's reset and self-checking benches |
 | tools/gmid | gm/Id table package in Tcl, its sweep, the check of the tables against the sweep data and the comparator sizing script |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, with their inputs in tests/cases |

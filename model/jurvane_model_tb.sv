@@ -82,12 +82,14 @@ module jurvane_model_tb;
         vinn = VCM - difference / 2.0;
     endtask
 
-    // DC levels change while the array holds the previous one
+    // DC levels change 10 ns after the array took the previous one, so that
+    // the change never ties with the hold
     int taken = 0;
 
     always @(negedge dut.sample)
         if (!sine) begin
             taken++;
+            #10;
             if (taken < points)
                 set_input(levels[taken]);
         end

@@ -292,3 +292,9 @@ Finger width of the latch's input pair
 
 Well notches at the logic row
    The generator draws each pfet with its own n-well, which reaches 0.5 um past the gate contacts, and Magic's full rules found 18 n-well notches against the row's well. The row's well now starts 0.55 um below the pfet diffusion.
+
+Small decisions of the model's comparator run
+   The model's comparator run (``benches/model_comparator.py``) first took its latch time constant from decisions 1 mV and 20 uV beyond the offset, each right after 100 mV of the other sign. At ss_hot the +20 uV decision came out as a 0, at reltol=1e-5 and again at 1e-6 with a 100 ps step, while the same decision after -1 mV came out right. The preamplifier has not quite recovered from the large input one cycle later, which leaves 20 to 50 uV at the input at ss_hot. The small overdrive is now 100 uV. At ss_cold the time constant from 1 mV and 100 uV (80 ps) is still above the one that 1 mV and 100 mV give (49 ps), so the model's figure there errs on the slow side.
+
+Time step of the small decisions
+   With ngspice's default reltol, a decision 20 uV beyond the offset at tt moved by up to 100 ps between a largest step of 10 ps and one of 200 ps, and the offset search moved by one 10 uV step. The decisions deck runs at reltol=1e-5 with a 200 ps largest step, which agreed with a 100 ps step within 1 ps and with reltol=1e-6 within 9 ps on the 20 uV decisions, in 14 s at tt where a 20 ps step at the default took 49 s.

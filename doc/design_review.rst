@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits, and a third reading of the first landing's measurements raised cases 12 to 19.
+The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits, and a third reading of the first landing's measurements raised cases 12 to 19. Cases 20 to 23 came up while the model and the logic's own benches were built.
 
 Findings
 --------
@@ -138,6 +138,41 @@ These cases came from the first landing's measurements, worked by hand before th
      - serious
      - The ``carries`` bench brackets each transition into codes 256, 512 and 768 by 3 LSB and searches it by bisection on the whole converter.
      - ``carries`` at every corner, rows ``carry_missing_codes`` and ``carry_error``.
+
+Cases from the model and the logic
+----------------------------------
+
+These cases came up while the model, its benches and the logic's own benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 20
+     - Bit weights read with the preamplifier on carried the charge that its pair takes when the top plates are far apart. Bit 8's weight differed by 0.6 % between the sides (it moves one plate down and the other up), and the residue term that made up for it had a step of about 2 LSB near mid-scale, which the model could only spread over its levels.
+     - serious
+     - The weights are read with the preamplifier off, and the residue term is read at balance with it on, where every decision that matters is taken. The two sides' weights now agree within 0.05 % and the term is smooth.
+     - ``agreement`` at every corner, row ``model_agreement``.
+   * - 21
+     - The model's testbench changed a DC level in the same time step as the hold, so a level converted right only because Icarus happened to run the model's hold first.
+     - minor
+     - A level moves 10 ns after the hold.
+     - ``tests/test_model.py`` (levels of known code, a known offset and residue term in both signs).
+   * - 22
+     - The batch runner of the command benches wrote its own start-up file into the run folder, which took the place of the one signoff names. Without the kit's HSPICE compatibility, the sampler's gate-inverter nfet failed its model check (u0 at temperature negative) and the transient stopped.
+     - serious (for the benches)
+     - The runner leaves signoff's start-up file in place and writes one of its own only where there is none.
+     - ``model`` and ``agreement`` at every corner.
+   * - 23
+     - The model's front end first built its own array and drivers, so an array wiring slip in the top level (a bit's capacitors on the wrong driver) would have reached the transistor benches but left the model's SNDR, and the sndr rows, untouched.
+     - serious
+     - The array and its drivers form one subcircuit of the top level, ``jurvane_side``, which the model's front-end run uses, and the planted fault ``fault_array_bit_driver`` wires bit 5's capacitors to bit 4's driver there.
+     - ``fault_array_bit_driver`` against row ``sndr_fault_check``.
 
 Crossings of the ranges
 -----------------------
@@ -304,3 +339,18 @@ Small decisions of the model's comparator run
 
 Time step of the small decisions
    With ngspice's default reltol, a decision 20 uV beyond the offset at tt moved by up to 100 ps between a largest step of 10 ps and one of 200 ps, and the offset search moved by one 10 uV step. The decisions deck runs at reltol=1e-5 with a 200 ps largest step, which agreed with a 100 ps step within 1 ps and with reltol=1e-6 within 9 ps on the 20 uV decisions, in 14 s at tt where a 20 ps step at the default took 49 s.
+
+Weights read with the preamplifier on
+   The first front-end run for the model released the capacitors one a cycle with the preamplifier on. Bit 8 moved top_p by 247.97 units and top_n by 249.41 (of 512), and the residue term came out as -2.93, -2.65, -0.67, -0.13, 0.53, 2.46 and 2.93 LSB over the seven levels at tt. The pair takes charge in proportion to how far apart the plates are, and that charge goes back at balance. With the preamplifier off during the weights, both sides read 250.35 and 250.43 units and the term is a smooth line of -5.69 to +5.79 LSB, which holds the share of the pair's gate at balance.
+
+Start-up file of the command benches
+   Under signoff the kit needs ngspice's HSPICE compatibility, which signoff sets in the start-up file it names in SPICE_USERINIT_DIR. The runner's own .spiceinit in the run folder replaced it, and the sampler's gate-inverter nfet (sky130_fd_pr__nfet_01v8, W 6 um in 3 fingers) failed its model check with u0 negative, which stopped the transient. The runner now writes no start-up file where signoff has named one.
+
+Icarus limits in the model
+   Icarus 13 took no string as a case expression, no ref argument and no unpacked array argument of a function, and refused an associative array keyed by string. The model keeps its tables in fixed two-dimensional arrays indexed by constants and compares parameter names with if and else.
+
+Segmentation fault in vvp
+   vvp 13 crashed in the logic bench on an automatic function whose locals were set from function calls in their declarations and which returned from inside a case. The locals are now declared first and assigned after.
+
+Widening before inversion
+   The logic bench first reported 2217 false failures on hold_cm, because ``10'(~released)`` widens the 9-bit vector before it inverts it and so sets bit 9. The expression is now ``{1'b0, ~released}``.

@@ -7,3 +7,15 @@ TEST_TARGETS += model-test
 model-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_spectrum.py'
 	$(PYTHON) -m unittest discover -s tests -p 'test_model.py'
+
+# Datasheet curves, drawn from a small run folder
+TEST_TARGETS += datasheet-test
+
+.PHONY: datasheet-test datasheet
+
+datasheet-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_datasheet.py'
+
+# Curves and results table of the datasheet from the last full signoff run
+datasheet:
+	$(PYTHON) doc/datasheet.py $(BUILD)/signoff/jurvane

@@ -7,7 +7,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model  # noqa: E402
-from spice_run import deck_header, flatten, run_deck  # noqa: E402
+from spice_run import BENCH_SUPPLIES, deck_header, flatten, output_code, run_deck  # noqa: E402
 
 # Centres of codes 35, 168, 301, 447, 580, 712, 859 and 990
 LEVELS = (-0.930664, -0.670898, -0.411133, -0.125977, 0.133789, 0.391602, 0.678711, 0.934570)
@@ -38,15 +38,7 @@ def transistor_deck(header, netlist):
     lines += [
         "", flatten(os.path.join(model.ROOT, "spice", "jurvane.spice"), model.ROOT), "",
         ".param period=62.5n",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vrefp_source vrefp_bench 0 {vrefp}",
-        "vcm_source vcm_bench 0 {vcm}",
-        "vrefn_source vrefn_bench 0 {vrefn}",
-        "rrefp vrefp_bench vrefp 50",
-        "rcm vcm_bench vcm 50",
-        "rrefn vrefn_bench vrefn 50",
-        "ibias vdd ibias {ibias}",
+        *BENCH_SUPPLIES,
         "vclock clock_source 0 pulse(0 {vdd} {period-50p} 100p 100p {period/2-100p} {period})",
         "rclock clock_source clk 50",
         "vreset reset_source 0 pwl(0 0 228.7n 0 228.8n {vdd})",
@@ -90,14 +82,10 @@ def transistor_codes(lines, vdd):
             raise AgreementError(f"garbled line: {line.strip()}") from None
         if len(levels) != len(BITS) or index in codes or not 0 <= index < len(LEVELS):
             raise AgreementError(f"garbled line: {line.strip()}")
-        if valid < 0.9 * vdd:
-            raise AgreementError(f"valid is low at conversion {index}")
-        code = 0
-        for bit, level in zip(BITS, levels):
-            if 0.1 * vdd < level < 0.9 * vdd:
-                raise AgreementError(f"data{bit} at {level:.3f} V in conversion {index}")
-            code += (level > vdd / 2) << bit
-        codes[index] = code
+        try:
+            codes[index] = output_code(valid, levels, BITS, vdd, AgreementError)
+        except AgreementError as error:
+            raise AgreementError(f"conversion {index}: {error}") from None
     if len(codes) != len(LEVELS):
         raise AgreementError(f"{len(codes)} of {len(LEVELS)} conversions read")
     return [codes[index] for index in range(len(LEVELS))]

@@ -9,7 +9,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice_run import FAILURE, NUMBER, SpiceError, flatten  # noqa: E402
+from spice_run import FAILURE, NUMBER, SpiceError, flatten, output_code  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join("benches", "carries.sp")
@@ -212,14 +212,7 @@ def read_conversion(lines, vdd, target, read_time):
         raise CarriesError(f"the run stopped at {stopped:.6g} s, not just after {read_time:.6g} s")
     if abs(volts - target) > INPUT_TOLERANCE_V:
         raise CarriesError(f"the input read {volts:.7f} V, not {target:.7f} V")
-    if valid < 0.9 * vdd:
-        raise CarriesError(f"valid is at {valid:.3f} V when the code is read")
-    code = 0
-    for bit, level in zip(BITS, levels):
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise CarriesError(f"data{bit} is at {level:.3f} V, neither low nor high")
-        code += (level > vdd / 2) << bit
-    return code
+    return output_code(valid, levels, BITS, vdd, CarriesError)
 
 
 class Session:

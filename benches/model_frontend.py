@@ -5,7 +5,7 @@ array sides and the comparator's input."""
 import math
 import os
 
-from spice_run import SpiceError, deck_header, figures, flatten, run_deck
+from spice_run import BENCH_SUPPLIES, SpiceError, deck_header, figures, flatten, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP_LEVEL = os.path.join(ROOT, "spice", "jurvane.spice")
@@ -107,15 +107,7 @@ def sources(vdd):
     sample, preamp, hold, ups, difference = schedule(vdd)
     lines = [
         "* supply, references and bias",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vrefp_source vrefp_bench 0 {vrefp}",
-        "vcm_source vcm_bench 0 {vcm}",
-        "vrefn_source vrefn_bench 0 {vrefn}",
-        "rrefp vrefp_bench vrefp 50",
-        "rcm vcm_bench vcm 50",
-        "rrefn vrefn_bench vrefn 50",
-        "ibias vdd ibias {ibias}",
+        *BENCH_SUPPLIES,
         "",
         "* input through 200 ohm a side",
         f"vdiff diff 0 {pwl(difference)}",

@@ -94,6 +94,32 @@ def figures(lines, names, source="deck"):
     return found
 
 
+# Supply, references through 50 ohm and bias, at the corner's .param values
+BENCH_SUPPLIES = [
+    "vsupply vdd 0 {vdd}",
+    "vground vss 0 0",
+    "vrefp_source vrefp_bench 0 {vrefp}",
+    "vcm_source vcm_bench 0 {vcm}",
+    "vrefn_source vrefn_bench 0 {vrefn}",
+    "rrefp vrefp_bench vrefp 50",
+    "rcm vcm_bench vcm 50",
+    "rrefn vrefn_bench vrefn 50",
+    "ibias vdd ibias {ibias}",
+]
+
+
+def output_code(valid, levels, bits, vdd, error):
+    """The code of data levels read with valid. A low valid or a level between the rails raises error."""
+    if valid < 0.9 * vdd:
+        raise error(f"valid is at {valid:.3f} V when the code is read")
+    code = 0
+    for bit, level in zip(bits, levels):
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise error(f"data{bit} is at {level:.3f} V, neither low nor high")
+        code += (level > vdd / 2) << bit
+    return code
+
+
 def deck_header(header, netlist, title):
     """First lines of a deck that simulates the cells under signoff."""
     return [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']

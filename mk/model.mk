@@ -7,6 +7,8 @@ TEST_TARGETS += model-test
 model-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_spectrum.py'
 	$(PYTHON) -m unittest discover -s tests -p 'test_model.py'
+	$(PYTHON) -m unittest discover -s tests -p 'test_agreement.py'
+	$(PYTHON) -m unittest discover -s tests -p 'test_model_frontend.py'
 
 # Datasheet curves, drawn from a small run folder
 TEST_TARGETS += datasheet-test

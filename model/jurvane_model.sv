@@ -2,9 +2,10 @@
 // Each side's top plate tracks its input through the sampler's level-dependent
 // time constant, is held with kT/C noise and the front end's residue term when
 // sample falls, and then moves by the measured weight of every capacitor that
-// the logic releases. The comparator adds its offset and noise and answers after
-// its decision time, and an answer that comes after latch_clk falls is never
-// made, so the register takes the previous decision again.
+// the logic releases. The comparator weighs the plates' difference against its
+// offset with noise added and answers after its decision time, and an answer
+// that comes after latch_clk falls is never made, so the register takes the
+// previous decision again.
 `timescale 1ns / 1ps
 
 module jurvane_model (
@@ -296,6 +297,7 @@ module jurvane_model (
     endfunction
 
     // Comparator
+    // offset is the differential input at which the decision turns to 1.
     // t(v) = t(1 mV) + tau ln(1 mV / |v|), never below the large-signal delay
     real rise_time = 0.0, high_ns = 0.0;
     real compare_input, compare_ns;
@@ -317,7 +319,7 @@ module jurvane_model (
 
     always @(posedge latch_clk) begin
         compare_input = top_plate(P, held_p, up_p) - top_plate(N, held_n, up_n)
-                      + offset + noise * gaussian();
+                      - offset + noise * gaussian();
         latch_time = $realtime;
         outcome = compare_input > 0.0;
         compare_ns = delay_ns(compare_input);

@@ -50,11 +50,12 @@ class ModelRun(unittest.TestCase):
     def test_ideal_levels(self):
         self.assertEqual(self.convert(ideal_lines()), [ideal_code(level) for level in LEVELS])
 
-    def test_offset_raises_codes(self):
+    def test_offset_moves_the_transitions(self):
+        # offset is where the decision turns to 1, so a positive one lowers the codes
         codes = self.convert(self.replaced("offset", 3 * LSB))
-        self.assertEqual(codes, [ideal_code(level + 3 * LSB) for level in LEVELS])
+        self.assertEqual(codes, [ideal_code(level - 3 * LSB) for level in LEVELS])
         codes = self.convert(self.replaced("offset", -5 * LSB))
-        self.assertEqual(codes, [ideal_code(level - 5 * LSB) for level in LEVELS])
+        self.assertEqual(codes, [ideal_code(level + 5 * LSB) for level in LEVELS])
 
     def test_residue_term_adds_to_the_held_input(self):
         lines = [line for line in ideal_lines() if not line.startswith("residue")]

@@ -74,7 +74,7 @@ The eight DC inputs lie far from the major carries, so the carries bench (`bench
 
 ### Model
 
-The SNDR rows are judged on a real-number model of the converter (`model/jurvane_model.sv`) that wraps the same `rtl/sar_logic.sv` and runs in Icarus. Each side's top plate follows its input through a first-order lag whose time constant depends on the plate's level, taken from the sampler at that corner, so the sampler's input-dependent tracking error is in every sample. When sample falls, each side holds its plate with kT/C noise from its own measured capacitance, and the front end's residue term is added at the held differential level. From then on a side's plate is its held value plus, for every released capacitor, the capacitor's measured weight times its bottom plate's step from vcm, less the part of the last capacitor's step that has not settled when the latch fires. The comparator adds its offset and a Gaussian input noise, and answers after t(v) = t(1 mV) + tau ln(1 mV / |v|), never faster than its large-signal delay. An answer that would come after latch_clk falls is never made, and the register takes the previous decision again.
+The SNDR rows are judged on a real-number model of the converter (`model/jurvane_model.sv`) that wraps the same `rtl/sar_logic.sv` and runs in Icarus. Each side's top plate follows its input through a first-order lag whose time constant depends on the plate's level, taken from the sampler at that corner, so the sampler's input-dependent tracking error is in every sample. When sample falls, each side holds its plate with kT/C noise from its own measured capacitance, and the front end's residue term is added at the held differential level. From then on a side's plate is its held value plus, for every released capacitor, the capacitor's measured weight times its bottom plate's step from vcm, less the part of the last capacitor's step that has not settled when the latch fires. The comparator compares the plates' difference with its offset (the input at which its decision turns to 1) after adding a Gaussian input noise, and answers after t(v) = t(1 mV) + tau ln(1 mV / |v|), never faster than its large-signal delay. An answer that would come after latch_clk falls is never made, and the register takes the previous decision again.
 
 The `model` bench (`benches/model.py`) takes every parameter from block simulations at its own corner and mismatch sample, through the cells that signoff gives it. `benches/model_comparator.py` searches the offset by bisection within one transient, times decisions at 1 mV, 100 uV and 100 mV beyond it, and estimates the noise as `comparator_noise` does. `benches/model_frontend.py` runs one transient of both samplers, both array sides of the top level (the subcircuit `jurvane_side` in `spice/jurvane.spice`, so a wiring slip there reaches the model) and the comparator's input. It releases the capacitors one a cycle with the preamplifier off to read each one's weight and its settling at the latch edge, pushes a known charge into each held plate for the capacitance, steps the input by 10 mV at seven levels for the track time constants, and holds each level with the drivers at its ideal code and the preamplifier on. The settled top plates less what the held input and the weights give is the residue term. The weights are read with the preamplifier off, because its pair takes charge from the plates by an amount that depends on how far apart they are, while every decision that matters is taken near balance, where the residue term holds what the pair takes. The model then converts a coherent 4096-point sine at -0.5 dBFS in bin 2047 (499.756 kHz at 1 MS/s), and `benches/spectrum.py` gives SNDR, SFDR, ENOB and the distance of the sine's end codes from 0 and 1023.
 

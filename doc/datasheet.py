@@ -35,7 +35,7 @@ SOURCES = {
     "comparator_offset": "extracted comparator",
     "comparator_delay": "extracted comparator",
     "comparator_noise": "extracted comparator, estimate",
-    "comparator": "drawn layout",
+    "comparator": "drawn layout, bounding box",
     "convert": "transistors, extracted comparator",
     "residue": "transistors, extracted comparator",
     "carries": "transistors, extracted comparator",
@@ -43,9 +43,9 @@ SOURCES = {
     "dac_settling": "schematic",
     "model": "model, from block runs with the extracted comparator",
     "agreement": "model against transistors",
-    "logic_bench": "RTL and model in Icarus",
-    "logic_reset": "RTL in Icarus",
-    "logic_flow": "OpenROAD flow, routed",
+    "logic_bench": "RTL and model in Icarus, no process corner",
+    "logic_reset": "RTL in Icarus, no process corner",
+    "logic_flow": "OpenROAD flow, routed, its own slow and fast Liberty corners",
 }
 
 
@@ -94,8 +94,8 @@ def read_rows(config):
                 if "max" in spec:
                     limit.append(f"at most {spec['max']:g}")
                 text = " and ".join(limit) or "reported"
-                if spec.get("stretch"):
-                    text += " (stretch)" if limit else ""
+                if spec.get("stretch") and limit:
+                    text = "stretch, " + text
                 rows[spec["name"]] = (spec["figure"], text, spec.get("unit", ""))
     return rows
 
@@ -172,7 +172,7 @@ def offset_plot(folder, path):
     axes.hist(offsets, bins=12, edgecolor="black")
     axes.set_xlabel("input offset (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"Comparator offset, {len(offsets)} samples at tt: sigma {sigma:.2f} mV")
+    axes.set_title(f"Comparator offset, extracted, {len(offsets)} samples at tt: sigma {sigma:.2f} mV")
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -181,15 +181,42 @@ def offset_plot(folder, path):
 
 # Results table
 
+def corner_of(where):
+    for corner in CORNERS:
+        if where == corner or where.startswith(corner + " ") or where.startswith(corner + ","):
+            return corner
+    return None
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
 def results_table(folder, config):
+    """One line a row, with its result at each corner (the range over the samples where there are some)."""
     rows = read_rows(config)
-    lines = ["| Row | Limit | Result | Where | Source |", "|---|---|---|---|---|"]
+    results = {}
     for entry in read_values(folder):
-        figure, limit, unit = rows.get(entry["row"], ("", "", entry["unit"]))
-        bench = figure.split(".")[0]
-        value = float(entry["value"])
-        lines.append(f"| {entry['row']} | {limit} {unit} | {value:.4g} {entry['unit']} | {entry['where']} "
-                     f"| {SOURCES.get(bench, entry['netlist'])} |")
+        corner = corner_of(entry["where"]) or CORNERS[0]
+        results.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+        results[entry["row"]].setdefault("unit", entry["unit"])
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, by_corner in results.items():
+        if name not in rows:
+            raise DatasheetError(f"row {name} is in the run but not in the configuration")
+        figure, limit, unit = rows[name]
+        cells = []
+        for corner in CORNERS:
+            values = by_corner.get(corner)
+            if not values:
+                cells.append("")
+            elif len(values) == 1 or name.startswith("offset_sigma"):
+                cells.append(number(values[0]))
+            else:
+                cells.append(f"{number(min(values))} to {number(max(values))}")
+        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells)
+                     + f" | {SOURCES.get(figure.split('.')[0], '')} |")
     return lines
 
 

@@ -17,7 +17,7 @@ The input is sampled on the top plates of two binary arrays of 512 MIM units of 
 
 ## Results
 
-Every figure below comes from one run of every bench of `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one: `signoff sim -j 8 signoff/jurvane.toml comparator_offset comparator_delay comparator_noise convert carries residue sampler dac_settling` on commit 4110423, the same benches, corners and seeds that `make check` runs. The worst corner is named. The comparator is simulated on its extracted layout (capacitance only) wherever it appears, in the whole converter too. The sampler, the drivers and the array are schematics with estimated wire loads.
+Every figure below comes from the last CI run, `.ci/run` on a clean clone of commit e414dcf, whose `make check` ran `signoff run` on `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator is simulated on its extracted layout (capacitance only) wherever it appears, in the whole converter and in the model's block runs too. The sampler, the drivers and the array are schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -27,14 +27,18 @@ Every figure below comes from one run of every bench of `signoff/jurvane.toml` a
 | DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.40 LSB | tt | whole converter, extracted comparator |
 | DC error of eight inputs after an end-point fit | at most 2 LSB | 0.40 LSB | tt (0.23 to 0.37 LSB at the others) | whole converter, extracted comparator |
 | End-point gain error | reported | 2.8 to 4.5 % | ss_cold to ff_hot | whole converter, extracted comparator |
-| Power from the supply and references at 1 MS/s | at most 300 uW | 75 uW | tt | whole converter, extracted comparator |
-| SNDR near Nyquist | at least 56 dB (stretch 58 dB) | not measured | | the model is not built yet |
-| Model against transistor codes | at most 1 LSB | not measured | | the model is not built yet |
-| Logic bench | no failure | met (see Logic) | | RTL in Icarus, inside the model with ideal parameters |
-| Logic reset, flow slack and routing | | met (see Logic) | | RTL in Icarus, and the routed logic |
+| Power from the supply and references at 1 MS/s | at most 300 uW | 75.2 uW | tt | whole converter, extracted comparator |
+| SNDR of a -0.5 dBFS sine at 499.756 kHz | at least 56 dB (stretch 58 dB) | 59.61 dB, stretch met | ss_cold, 5 fixed-seed samples at each corner (59.61 to 60.90 dB over all 20) | model |
+| Model against transistor codes, eight levels | at most 1 LSB | 1 LSB | tt, ss_cold and ff_hot (0 at ss_hot) | model with its noise off, and the whole converter |
+| Logic bench | no failure | 0 failures in 220 conversions | no corner | RTL in Icarus, inside the model with ideal parameters |
+| Unknown outputs after reset | none | 0 | no corner | RTL in Icarus |
+| Setup and hold slack, slow and fast | at least 0 ns | 0.309 ns setup (slow), 0.187 ns hold (fast) | the flow's slow and fast Liberty corners | the routed logic |
+| Detailed-route violations | none | 0 | | the routed logic |
 | Comparator area | reported | 3225 um2 | | drawn layout, bounding box |
 
-The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, so `make check` ends `SIGNOFF OPEN`.
+The converter takes 75.2 uW on its transistors at tt (supply and reference inputs, the `convert` bench) and the logic 65.7 uW by the OpenROAD flow's estimate at its fast Liberty corner (46.6 uW at the slow one), 140.9 uW in all against the 300 uW row.
+
+The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. The only row that is missed, the track time-constant spread, is listed with its reason in `signoff/pending`, so `make check` ends `SIGNOFF OPEN`.
 
 Rows and figures of our own, from the same run:
 
@@ -42,16 +46,20 @@ Rows and figures of our own, from the same run:
 |---|---|---|---|
 | Settled residue less the ideal one, deviation from its end-point line over eleven levels | at most 0.3 LSB | 0.24 LSB | tt (0.06 to 0.18 LSB at the others) |
 | End-point gain error, so that full scale stays above the -0.5 dBFS sine | at most 5 % | 4.50 % | ff_hot |
-| Preamplifier gain, output common mode | gain at least 7 | 8.0 to 11.1, 1.11 to 1.42 V | ff_hot, ss_hot |
+| Preamplifier gain | at least 7 | 8.0 to 11.1 | ff_hot to ss_cold |
 | Missing codes at the carries into 256, 512 and 768 | none | none | every corner |
 | Largest distance of a carry's edge from the end-point line | at most 2 LSB | 0.56 LSB | ss_hot |
-| 256-unit step, distance from its final value 28 ns after release | at most 0.25 LSB | 0.001 LSB, time constant 2.4 ns | ss_cold |
+| 256-unit step, distance from its final value 28 ns after release | at most 0.25 LSB | 0.001 LSB | ss_cold |
 | Held top plate, change between cycles 6 and 15 with a moving input | at most 0.1 LSB | 0.003 LSB | ss_hot |
 | Sampler track time-constant spread over 0.4 to 1.4 V | at most 0.6 ns | 1.36 ns, missed at every corner (listed) | ss_hot |
+| Model SNDR at tt with no mismatch sample (the array fault's row) | at least 56 dB | 60.28 dB | tt |
 | Sampler tracking of a near-Nyquist sine after offset, gain and delay | reported | 0.37 to 1.96 LSB | ss_cold |
+| Model SFDR, no mismatch sample | reported | 64.7 to 73.1 dB | ss_cold |
+| Codes between the model sine's end codes and 0 or 1023, no mismatch sample | reported | 7 to 15 | ff_hot |
 | Top-plate common mode at the comparator's decisions | reported | 0.890 to 0.894 V | all corners |
-| Convert bench, analysis time a corner on one thread | reported | 803 to 954 s | tt |
-| Carries bench, wall time a corner on one thread | reported | 555 to 610 s | ss_cold |
+| Convert bench, analysis time a corner on one thread | reported | 641 to 688 s | ss_cold |
+| Carries bench, wall time a corner on one thread | reported | 388 to 444 s | tt |
+| Model bench, wall time a run on one thread | reported | 59 to 70 s | ss_hot |
 
 The track time-constant spread is out of reach with CMOS transmission gates at 1.71 V. Both switches sit near threshold in the middle of the range, and switches wide enough to meet 0.6 ns bow the residue and raise the gain error past their rows (see the design review for the three attempts).
 
@@ -103,7 +111,7 @@ The SAR logic (`rtl/sar_logic.sv`) counts 16 clock cycles a conversion. Rising e
 
 The reset bench (`benches/logic_reset.sv`, run by `benches/logic_reset.sh` in Icarus) starts with every register unknown and stops with an error if any output but latch_clk is known before the first clock edge, because a starting value in the RTL would hide a missing reset. It asserts rst_n in the high half of the third cycle and releases it in a low half four cycles later. It samples every output bit each nanosecond from the falling edge after the assertion, when the clock gate has taken its reset enable, until 40 cycles after the release, and counts the bits that were ever x or z. `make test` also runs it on copies of the RTL where data loses its reset (10 unknown bits expected) and where hold gets a starting value (the bench must stop).
 
-The figures below come from `NUM_CORES=3 signoff sim signoff/jurvane.toml logic_flow --out build/sim_flow` and `signoff sim signoff/jurvane.toml logic_reset --out build/sim_reset` on commit 94ec1eb. The flow took 97 s of wall time on 3 cores.
+The figures below come from `NUM_CORES=3 signoff sim signoff/jurvane.toml logic_flow --out build/sim_flow` and `signoff sim signoff/jurvane.toml logic_reset --out build/sim_reset` on commit 94ec1eb. The flow took 97 s of wall time on 3 cores, and the CI run of commit e414dcf printed the same figures.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -141,23 +149,25 @@ The logic bench (`benches/logic_bench.sv`, run by `benches/logic_bench.sh` or `m
 | layout | the comparator's layout as a Magic script, and the script that draws its picture |
 | spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic and its clock gate in SystemVerilog, and the Verilator wrapper for d_cosim |
+| model | the converter's real-number model and its spectrum testbench |
 | flow | the OpenROAD flow's settings, constraints and script, and the reader of its reports |
-| benches | ngspice decks, the post scripts of convert and residue, the carries bench's script and the logic's reset and self-checking benches |
+| benches | ngspice decks, the post scripts of convert and residue, the carries, model and agreement benches with their block runs and spectrum, and the logic's reset and self-checking benches |
 | tools/gmid | gm/Id table package in Tcl, its sweep, the check of the tables against the sweep data and the comparator sizing script |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, with their inputs in tests/cases |
-| doc | design review and design notes |
+| doc | datasheet with its curves and the script that draws them, design review, layout picture |
 
 ## Building and testing
 
-The build needs the tools of the chip machine image: ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, Tcl 8.6 with tcltest, Python 3 and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command. `signoff` is a tool the project needs but does not contain, and only `SIGNOFF PASS`, the last line of its run, means signed off.
+The build needs the tools of the chip machine image: ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, Tcl 8.6 with tcltest, Python 3 with NumPy and matplotlib (which `.ci/run` installs) and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command. `signoff` is a tool the project needs but does not contain, and only `SIGNOFF PASS`, the last line of its run, means signed off.
 
 ```
 make            # gm/Id tables, netlists and the d_cosim library under build/
 make test       # unit tests
 make check      # the test command: unit tests, then signoff run on each configuration in signoff/
+make datasheet  # the datasheet's curves and results table from build/signoff/jurvane after make check
 ```
 
-`make check` is what CI runs (`.ci/run`). On a clean clone of commit 3c55f21 with HOME unset, `.ci/run` took 24 minutes on 8 cores, most of it the four convert runs (813 to 928 s each on one thread) and the four carries runs side by side. It ended `SIGNOFF PASS` on the comparator's configuration and `SIGNOFF OPEN` on the converter's. A 2-core machine should take two to three times as long. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
+`make check` is what CI runs (`.ci/run`). On a clean clone of commit e414dcf with HOME unset, `.ci/run` took 26 minutes 19 seconds on 8 cores (178 CPU-minutes), most of it the four convert runs (641 to 688 s each on one thread), the four carries runs, the four agreement runs (about 260 s each) and the 24 model runs (59 to 78 s each) side by side. It ended `SIGNOFF PASS` on the comparator's configuration and `SIGNOFF OPEN` on the converter's, where every planted fault was caught. A 2-core machine should take two to three times as long. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
 
 `make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables, with the rule behind each choice. It exits 1 while a target is missed on the tables, as the headroom and mirror-ratio targets are now (see Design review, section Design failures met on the way).

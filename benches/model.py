@@ -22,14 +22,13 @@ POINTS = 4096
 SIGNAL_BIN = 2047
 DBFS = -0.5
 
-FAILURES = (SpiceError, model_frontend.FrontEndError, spectrum.SpectrumError)
-
 
 class ModelError(Exception):
     pass
 
 
-FAILURES = (*FAILURES, ModelError, getattr(model_comparator, "ComparatorError", ModelError))
+# The comparator's own errors are SpiceError
+FAILURES = (SpiceError, model_frontend.FrontEndError, spectrum.SpectrumError, ModelError)
 
 
 def corner():

@@ -9,7 +9,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice_run import FAILURE, NUMBER, SpiceError, flatten, output_code  # noqa: E402
+from spice_run import FAILURE, NUMBER, SpiceError, deck_header, environment, flatten, output_code  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join("benches", "carries.sp")
@@ -190,9 +190,7 @@ def session_deck(header, netlist, corner, root=ROOT):
     except SpiceError as error:
         raise CarriesError(str(error)) from None
     body = [line for line in body if line.strip().lower() != ".end"]
-    return "\n".join(
-        [f"* carries session at {corner}", f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""]
-    )
+    return "\n".join([*deck_header(header, netlist, f"carries session at {corner}"), *body, ".end", ""])
 
 
 def read_conversion(lines, vdd, target, read_time):
@@ -292,13 +290,6 @@ class Session:
         self.log.close()
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise CarriesError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
 def main(arguments):
     command = shlex.split(os.environ.get("NGSPICE", "ngspice"))
     if arguments:
@@ -306,12 +297,12 @@ def main(arguments):
         return 1
     session = None
     try:
-        folder = environment("SIGNOFF_DIR")
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        corner = environment("SIGNOFF_CORNER")
+        folder = environment("SIGNOFF_DIR", CarriesError)
+        header = environment("SIGNOFF_HEADER", CarriesError)
+        netlist = environment("SIGNOFF_NETLIST", CarriesError)
+        corner = environment("SIGNOFF_CORNER", CarriesError)
         try:
-            vdd = float(environment("SIGNOFF_VDD"))
+            vdd = float(environment("SIGNOFF_VDD", CarriesError))
         except ValueError:
             raise CarriesError(f"SIGNOFF_VDD '{os.environ['SIGNOFF_VDD']}' is not a number") from None
         for path in (header, netlist):

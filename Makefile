@@ -11,6 +11,9 @@ export TMPDIR ?= /tmp
 BUILD_TARGETS :=
 TEST_TARGETS :=
 
+# The included files bring rules of their own, so the default goal is named here.
+.DEFAULT_GOAL := all
+
 include $(sort $(wildcard mk/*.mk))
 
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))

@@ -29,17 +29,17 @@ Findings
      - The comparator's sampled input charge was nonlinear while the preamplifier ran during tracking (2 to 4 LSB at full scale, about 0.6 LSB of bow after the fit).
      - serious
      - The tail is switched off and the pair's sources are pulled to vdd while sample is high, so the pair holds no inversion charge. preamp_en rises at the falling edge of cycle 5.
-     - ``convert`` at every corner; ``comparator_delay`` prints ``startup_error_mv`` 25 ns after preamp_en. The residue bench and the model's residue term are not built yet (listed in signoff/pending).
+     - ``convert`` at every corner; ``comparator_delay`` prints ``startup_error_mv`` 25 ns after preamp_en. ``residue`` at every corner (row ``residue_linearity``), and the model's residue term taken from the front end's block run.
    * - 4
      - The sampler was sized for a DC step, not for a sine near Nyquist. A 10 ns spread of the track time constant gives a third harmonic of -42 dBc at 500 kHz.
      - serious
      - The track time constant may vary by at most 0.6 ns over 0.4 to 1.4 V at every corner. The switch gets its linearity from width and low-Vt devices.
-     - ``sampler`` bench at every corner (``tau_spread_ns``, ``track_error_lsb``), printed with no row of its own.
+     - ``sampler`` bench at every corner (``tau_spread_ns``, row ``sampler_tau_spread``, pending as out of reach), and the model's level-dependent track time constant.
    * - 5
      - The planted layout fault could not fail any row, because the kit's mismatch has no position term and the end-point fit removes a systematic offset.
      - serious
      - The layout fault ties a finger of the input pair to the wrong drain, which LVS of the comparator's analog configuration catches. ``comparator_delay`` prints no figure when a decision has the wrong sign.
-     - ``comparator_delay`` at every corner. The layout and its fault are not built yet (listed in signoff/pending).
+     - ``comparator_delay`` at every corner, and the comparator's own configuration, whose LVS catches the planted fault ``layout_pair_finger``.
    * - 6
      - The settling budgets compared a one-sided step with the differential LSB. The MSB step is 0.49 V differential and needs 6.9 time constants to reach 0.25 LSB.
      - minor
@@ -76,7 +76,7 @@ Cases from the second reading
    * - 10
      - No row saw incomplete settling of the large bits. With the array's time constant at twice the budget, the 256-unit step at cycle 7 still lacks 4.6 LSB, an input near the centre of code 764 lands on 768, and no later bit can correct it. None of the eight DC inputs lies near codes 256, 512 or 768, so every row would pass.
      - serious
-     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold (schematic, ``make check``) gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. The ``carries`` bench converts next to codes 256, 512 and 768 on transistors at every corner, so a missing code at a major carry fails. A settling term in the model is not built yet (listed in signoff/pending).
+     - The case held for the plan, though not for the first-cut drivers: ``dac_settling`` at ss_cold (schematic, ``make check``) gives a time constant of 2.3 ns for the 256-unit step and 0.0006 LSB left at 28 ns. The project row ``msb_settling`` now holds that figure to 0.25 LSB at every corner. The ``carries`` bench converts next to codes 256, 512 and 768 on transistors at every corner, so a missing code at a major carry fails. The model subtracts the unsettled part of the last capacitor's step at each latch edge, from the front end's block run.
      - ``dac_settling`` at every corner, row ``msb_settling``. ``carries`` at every corner, rows ``carry_missing_codes`` and ``carry_error``.
    * - 11
      - Sampler bodies tied to the input couple a moving input onto the held top plates through the junctions (about 5 LSB between the first and last decisions), and forward-bias them at 100 C.

@@ -1,7 +1,7 @@
 // Sequencer and successive approximation register of the SAR converter.
 // A free-running 4-bit counter splits each conversion into 16 clock cycles:
-// the array tracks in cycles 0 to 5 and the comparator decides one bit in
-// each of cycles 6 to 15. Rising edges step the counter, sample and the
+// the array tracks in cycles 0 to 4, holds at the rising edge of cycle 5
+// and the comparator decides one bit in each of cycles 6 to 15. Rising edges step the counter, sample and the
 // output code, and falling edges take each decision and release the matching
 // capacitor from vcm, so the array has the low half of a cycle to settle.
 

@@ -16,17 +16,22 @@ rcm vcm_source vcm 50
 vrefn_source vrefn_source 0 {vrefn}
 rrefn vrefn_source vrefn 50
 
-* Input: small steps at 0.4, 0.9 and 1.4 V for the track time constant, then a
-* 468.75 kHz sine (15 cycles in 32 samples) of 0.472 V peak. It starts one period
-* before the third sampling instant, so that sample lands on a rising zero crossing
-* and the eight samples sit 0 to 79 degrees from one, 11.25 degrees apart.
-vlevel level 0 pwl(0 0.4 100n 0.4 100.1n 0.41 200n 0.41 200.1n 0.9 300n 0.9 300.1n 0.91
-+ 400n 0.91 400.1n 1.4 500n 1.4 500.1n 1.41 600n 1.41 600.1n 0.9)
-vsine input_source level sin(0 0.472 468.75k 1.1791667u)
+* Input: 10 mV steps at every 0.1 V from 0.4 to 1.4 V for the track time
+* constant, then a 468.75 kHz sine (15 cycles in 32 samples) of 0.472 V peak. It
+* starts one period before the third sampling instant, so that sample lands on a
+* rising zero crossing and the eight samples sit 0 to 79 degrees from one, 11.25
+* degrees apart.
+vlevel level 0 pwl(0 0.4 100n 0.4 100.1n 0.41 200n 0.41 200.1n 0.5 300n 0.5 300.1n 0.51
++ 400n 0.51 400.1n 0.6 500n 0.6 500.1n 0.61 600n 0.61 600.1n 0.7 700n 0.7 700.1n 0.71 800n 0.71
++ 800.1n 0.8 900n 0.8 900.1n 0.81 1000n 0.81 1000.1n 0.9 1100n 0.9 1100.1n 0.91 1200n 0.91
++ 1200.1n 1.0 1300n 1.0 1300.1n 1.01 1400n 1.01 1400.1n 1.1 1500n 1.1 1500.1n 1.11 1600n 1.11
++ 1600.1n 1.2 1700n 1.2 1700.1n 1.21 1800n 1.21 1800.1n 1.3 1900n 1.3 1900.1n 1.31 2000n 1.31
++ 2000.1n 1.4 2100n 1.4 2100.1n 1.41 2200n 1.41 2200.1n 0.9)
+vsine input_source level sin(0 0.472 468.75k 2.7791667u)
 rinput input_source in 200
 
-* Sample is high for the first 1.3125 us, then for 312.5 ns of every 1 us
-vsample sample_source 0 pulse({vdd} 0 1.3125u 100p 100p 687.4n 1u)
+* Sample is high for the first 2.9125 us, then for 312.5 ns of every 1 us
+vsample sample_source 0 pulse({vdd} 0 2.9125u 100p 100p 687.4n 1u)
 rsample sample_source sample 50
 
 * sampler, array and drivers with every bottom plate on vcm
@@ -48,19 +53,16 @@ let lsb_side = 1.953125m / 2
 * Track time constant from 10 mV steps. The bottom plates settle through the
 * drivers, so the response has more than one pole. The delay that a slow input
 * sees is the area between the step and the response, so we measure that.
-tran 10p 700n
-let tau = vector(3)
-let step_times = vector(3)
-let step_times[0] = 100.05n
-let step_times[1] = 300.05n
-let step_times[2] = 500.05n
+tran 50p 2300n
+let levels = 0.4 + 0.1 * vector(11)
+let tau = vector(11)
 let tau_failed = 0
 let index = 0
-while index < 3
+while index < 11
   let before = -1
   let after = -1
   let area = -1
-  let t_step = step_times[index]
+  let t_step = index * 200n + 100.05n
   let t_before = t_step - 0.1n
   let t_after = t_step + 99n
   let t_end = t_step + 60n
@@ -78,15 +80,26 @@ end
 if tau_failed = 1
   echo "sampler: a time constant measure failed"
 else
+  let peak = 0
+  let index = 1
+  while index < 11
+    if tau[index] > tau[peak]
+      let peak = index
+    end
+    let index = index + 1
+  end
   let tau_spread_ns = (vecmax(tau) - vecmin(tau)) * 1e9
   let tau_max_ns = vecmax(tau) * 1e9
+  let tau_peak_v = levels[peak]
+  let tau_ns = tau * 1e9
   echo "tau_spread_ns = $&tau_spread_ns"
   echo "tau_max_ns = $&tau_max_ns"
-  echo "tau at 0.4 0.9 1.4 V: $&tau"
+  echo "tau_peak_v = $&tau_peak_v"
+  echo "tau in ns at 0.4 to 1.4 V: $&tau_ns"
 end
 
 * eight samples of the sine, each held through its conversion
-tran 100p 9u
+tran 100p 10.6u
 let half_vdd = v(vdd)[0] / 2
 let ideals = vector(8)
 let errors = vector(8)

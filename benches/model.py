@@ -130,6 +130,7 @@ def main(arguments):
         print(f"{name} = {values[name]:.4f}")
     print(f"low_code_margin = {values['low_code_margin']}")
     print(f"high_code_margin = {values['high_code_margin']}")
+    print(f"balance_error_lsb = {front['balance_error_lsb']:.4f}")
     print(f"blocks_run_time_s = {blocks_s:.1f}")
     print(f"run_time_s = {time.monotonic() - started:.1f}")
     return 0

@@ -12,8 +12,9 @@ STEP = {1: 0.5, 0: -0.5}
 
 
 def measures(weights_p, weights_n, cap=10e-12, settle=1e-3, tau_p=lambda v: 2e-9 + v * 1e-9,
-             tau_n=lambda v: 3e-9, term=lambda v: 0.0):
-    """The deck's measures for a front end with the given behaviour."""
+             tau_n=lambda v: 3e-9, term=lambda v: 0.0, gain=1.035):
+    """The deck's measures for a front end with the given behaviour. Each level's
+    code is its ideal code at gain times the level, as a balanced one would be."""
     values = {}
     moved = front.CHARGE_CURRENT * front.CHARGE_TIME / cap
     ups = front.capacitor_ups(front.WEIGHTS_CODE)
@@ -29,12 +30,14 @@ def measures(weights_p, weights_n, cap=10e-12, settle=1e-3, tau_p=lambda v: 2e-9
             top += step
             values[f"after_{side}{bit}"] = top
     for index, level in enumerate(front.LEVELS):
-        held = level + front.STEP / 2
-        values[f"sampled{index}"] = held
-        code = front.ideal_code(held)
+        values[f"sampled{index}"] = level
+        code = front.ideal_code(level * gain)
+        values[f"code{index}"] = float(code)
         array = sum(weights_p[bit] * STEP[1 - up] - weights_n[bit] * STEP[up]
                     for bit, up in enumerate(front.capacitor_ups(code)))
-        values[f"residue{index}"] = held + term(held) + array
+        values[f"residue{index}"] = level + term(level) + array
+    for index, level in enumerate(front.TAU_LEVELS):
+        held = level + front.STEP / 2
         values[f"tau_level_p{index}"] = 0.9 + held / 2
         values[f"tau_level_n{index}"] = 0.9 - held / 2
         values[f"tau_p{index}"] = tau_p(0.9 + held / 2)
@@ -58,6 +61,9 @@ class Parameters(unittest.TestCase):
             self.assertAlmostEqual(value, 3e-3 * level, places=12)
         levels = [level for level, _ in result["tau_p"]]
         self.assertEqual(levels, sorted(levels))
+        self.assertEqual(len(levels), 11)
+        self.assertAlmostEqual(levels[0], 0.4025, places=12)
+        self.assertAlmostEqual(levels[-1], 1.4025, places=12)
         for level, tau in result["tau_p"]:
             self.assertAlmostEqual(tau, 2e-9 + level * 1e-9, places=18)
 
@@ -65,6 +71,31 @@ class Parameters(unittest.TestCase):
         result = front.parameters(measures(SKEWED, BINARY, term=lambda v: -2e-3), REFERENCES)
         self.assertAlmostEqual(result["weight"]["p"][8], SKEWED[8], places=12)
         self.assertTrue(all(abs(value + 2e-3) < 1e-12 for _, value in result["residue"]))
+
+    def test_residue_term_takes_the_picked_code(self):
+        # A code 16 codes off changes the array by 16 LSB, which must not reach the term
+        for gain in (1.0, 1.035):
+            with self.subTest(gain=gain):
+                result = front.parameters(measures(BINARY, BINARY, term=lambda v: 1e-3, gain=gain), REFERENCES)
+                self.assertTrue(all(abs(value - 1e-3) < 1e-12 for _, value in result["residue"]))
+
+    def test_balance_error_is_the_worst_plate_difference(self):
+        for worst in (3, 5):
+            with self.subTest(level=worst):
+                values = measures(BINARY, BINARY)
+                for index in range(len(front.LEVELS)):
+                    values[f"residue{index}"] = 0.5 * front.LSB * (-1) ** index
+                values[f"residue{worst}"] = -1.25 * front.LSB
+                result = front.parameters(values, REFERENCES)
+                self.assertAlmostEqual(result["balance_error_lsb"], 1.25, places=9)
+
+    def test_a_wrong_code_fails(self):
+        for code in (1.5, -2.0, 1024.0, front.ideal_code(front.LEVELS[4]) + 65.0):
+            with self.subTest(code=code):
+                values = measures(BINARY, BINARY)
+                values["code4"] = code
+                with self.assertRaises(front.FrontEndError):
+                    front.parameters(values, REFERENCES)
 
     def test_a_capacitor_that_moves_nothing_is_kept(self):
         weights = list(BINARY)
@@ -82,7 +113,8 @@ class Parameters(unittest.TestCase):
     def test_missing_or_repeated_measure_fails(self):
         lines = [f"{name} = {value!r}" for name, value in measures(BINARY, BINARY).items()]
         self.assertEqual(len(front.figures(lines, front.measure_names())), len(front.measure_names()))
-        for broken in ([line for line in lines if not line.startswith("residue3 ")], lines + lines[:1]):
+        for broken in ([line for line in lines if not line.startswith("residue3 ")],
+                       [line for line in lines if not line.startswith("code5 ")], lines + lines[:1]):
             with self.assertRaises(front.SpiceError):
                 front.figures(broken, front.measure_names())
 

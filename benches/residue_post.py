@@ -11,6 +11,10 @@ LEVELS_FILE = "residue_levels.txt"
 FULL_CODES = 1024
 LSB = 2.0 / FULL_CODES
 
+# Balanced codes sit off the ideal ones by the gain error (26 codes at full
+# scale for 5 %). A code further off than this was set wrongly by the bench.
+CODE_SPAN = 64
+
 
 class ResidueError(Exception):
     pass
@@ -39,8 +43,9 @@ def read_levels(path):
         if code_value != int(code_value):
             raise ResidueError(f"{where}: code {words[1]} is not an integer")
         code = int(code_value)
-        if code != ideal_code(level):
-            raise ResidueError(f"{where}: code {code} is not the ideal code {ideal_code(level)} of {level} V")
+        if not 0 <= code < FULL_CODES or abs(code - ideal_code(level)) > CODE_SPAN:
+            raise ResidueError(f"{where}: code {code} is more than {CODE_SPAN} codes from the ideal code "
+                               f"{ideal_code(level)} of {level} V")
         rows.append((level, code, residue))
 
     if len(rows) < 3:
@@ -52,7 +57,8 @@ def read_levels(path):
 
 
 def linearity(rows):
-    """Error against the ideal residue, less the end-point line through the lowest and highest level."""
+    """Error against the ideal residue of each level's code, less the end-point line through the
+    lowest and highest level, and the plates' largest distance from balance."""
     errors = sorted((level, residue - (level - dac_voltage(code))) for level, code, residue in rows)
     (first_level, first_error), (last_level, last_error) = errors[0], errors[-1]
     slope = (last_error - first_error) / (last_level - first_level)
@@ -61,6 +67,7 @@ def linearity(rows):
         "residue_error_lsb": max(abs(deviation) for deviation in deviations) / LSB,
         "residue_gain_pct": slope * 100.0,
         "residue_levels": len(errors),
+        "balance_error_lsb": max(abs(residue) for _, _, residue in rows) / LSB,
         "deviations_lsb": [(level, deviation / LSB) for (level, _), deviation in zip(errors, deviations)],
     }
 
@@ -84,6 +91,7 @@ def main(arguments):
     print(f"residue_error_lsb = {figures['residue_error_lsb']:.12g}")
     print(f"residue_gain_pct = {figures['residue_gain_pct']:.12g}")
     print(f"residue_levels = {figures['residue_levels']}")
+    print(f"balance_error_lsb = {figures['balance_error_lsb']:.12g}")
     print("deviation at each level: " + ", ".join(f"{level:+.3f} V {value:+.3f} LSB" for level, value in figures["deviations_lsb"]))
     return 0
 

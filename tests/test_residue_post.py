@@ -16,9 +16,12 @@ def ideal_code(level):
     return min(1023, max(0, math.floor(level / LSB + 512)))
 
 
-def ideal_residue(level):
-    code = ideal_code(level)
-    return level - (2 * (code >> 1) - 511) * LSB
+def dac_voltage(code):
+    return (2 * (code >> 1) - 511) * LSB
+
+
+def ideal_residue(level, code=None):
+    return level - dac_voltage(ideal_code(level) if code is None else code)
 
 
 def run(*arguments, folder=None):
@@ -28,12 +31,14 @@ def run(*arguments, folder=None):
 class Measures(unittest.TestCase):
 
     def measure_rows(self, rows):
+        """rows of (level, residue) at the ideal code, or (level, code, residue)."""
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "residue_levels.txt")
             with open(path, "w", encoding="ascii") as handle:
                 handle.write("# level_v code residue_v\n")
-                for level, residue in rows:
-                    handle.write(f"{level!r} {ideal_code(level)} {residue!r}\n")
+                for row in rows:
+                    level, code, residue = row if len(row) == 3 else (row[0], ideal_code(row[0]), row[1])
+                    handle.write(f"{level!r} {code} {residue!r}\n")
             result = run(folder=folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stderr, "")
@@ -69,6 +74,32 @@ class Measures(unittest.TestCase):
                 values = self.measure_rows(rows)
                 self.assertAlmostEqual(values["residue_error_lsb"], 0.5, delta=1e-6)
 
+    def test_balanced_codes_known_answer(self):
+        # A gain error of 3.5 % takes the balanced codes 17 codes off the ideal
+        # ones at 0.95 V. Less the ideal residue of each code used, the plates
+        # below read -16.3, -7.1, 5.8 and 17.2 LSB, whose end-point line passes
+        # 0.4974 LSB above the one at -0.4 V with a slope of 3.4437 %.
+        levels = [-0.95, -0.4, 0.3, 0.95]
+        codes = [8, 300, 670, 1015]
+        self.assertEqual([ideal_code(level) for level in levels], [25, 307, 665, 998])
+        plates = [0.3 * LSB, -0.9 * LSB, 0.4 * LSB, 0.6 * LSB]
+        rows = list(zip(levels, codes, plates))
+        for order in (rows, rows[::-1]):
+            with self.subTest(first=order[0][0]):
+                values = self.measure_rows(order)
+                self.assertAlmostEqual(values["residue_error_lsb"], 0.4973684, delta=1e-6)
+                self.assertAlmostEqual(values["residue_gain_pct"], 3.4436678, delta=1e-6)
+                self.assertAlmostEqual(values["balance_error_lsb"], 0.9, delta=1e-6)
+
+    def test_balance_error_of_either_sign(self):
+        for low, high in ((-1.2, 0.7), (0.7, -1.2)):
+            with self.subTest(low=low, high=high):
+                rows = [(-0.9, ideal_residue(-0.9) + low * LSB), (0.0, ideal_residue(0.0)),
+                        (0.9, ideal_residue(0.9) + high * LSB)]
+                values = self.measure_rows(rows)
+                expected = max(abs(residue) for _, residue in rows) / LSB
+                self.assertAlmostEqual(values["balance_error_lsb"], expected, delta=1e-6)
+
     def test_straight_line_reads_zero(self):
         rows = [(level, ideal_residue(level) + 0.001 + 0.03 * level) for level in LEVELS]
         values = self.measure_rows(rows)
@@ -79,7 +110,8 @@ class Measures(unittest.TestCase):
 class Refusals(unittest.TestCase):
 
     def test_bad_files_fail(self):
-        for name in ("garbled_number.txt", "missing_field.txt", "wrong_code.txt",
+        for name in ("garbled_number.txt", "missing_field.txt", "wrong_code.txt", "code_out_of_range.txt",
+                     "failed_frame.txt",
                      "repeated_level.txt", "two_levels.txt", "empty.txt", "not_finite.txt"):
             with self.subTest(name=name):
                 result = run(os.path.join(CASES, name))

@@ -1,4 +1,4 @@
-* front-end residue: each DC level sampled, then the array set to its ideal code
+* front-end residue: each DC level sampled, then the array set to its balanced code
 
 .param vdd=1.8 vrefp=1.4 vcm=0.9 vrefn=0.4 ibias=10u
 .param period=62.5n frame=1u lsb={2/1024}
@@ -6,8 +6,8 @@
 .include $ROOT/spice/dac_drivers.spice
 
 * Eleven unequally spaced levels over +-0.95 V, one a frame, and the ideal
-* code of each. The code's bits 9 to 1 set the nine capacitors, and bit 0
-* switches nothing.
+* code of each for the first pass. The code's bits 9 to 1 set the nine
+* capacitors, and bit 0 switches nothing.
 .param level0=-0.947 level1=-0.781 level2=-0.602 level3=-0.433 level4=-0.251 level5=-0.069
 .param level6=0.118 level7=0.287 level8=0.466 level9=0.659 level10=0.941
 .func ideal_code(v) {min(1023, max(0, floor(v/lsb + 512)))}
@@ -116,30 +116,98 @@ cdecision decision vss 2f
 
 .control
 save diff code top_p top_n
-tran 0.5n 11u 0 5n
-
-* Each level is read just before the frame's last decision, with the
-* preamplifier on and the array settled. Its input is read at the sampling
-* instant.
 echo "# level_v code residue_v" > residue_levels.txt
+
+* First pass at the ideal codes. Each level's plates are read once held,
+* before the preamplifier starts, and again at the ideal code, which gives the
+* array's scale against the ideal DAC. The balanced code of a level is the
+* ideal code of its held difference over that scale. The pass only picks
+* codes, so it runs with a longer largest step.
+tran 0.5n 11u 0 20n
+
+let held = vector(11)
+let scale_sum = 0
+let dac_sum = 0
+let failed = 0
 let k = 0
 while k < 11
   let sample_time = k*frame + 5*period - 1n
+  let held_time = k*frame + 5*period + 25n
   let read_time = k*frame + 15*period - 0.5n
   let level = 10
   let level_code = -1
   let residue = 10
+  let plates = 10
   meas tran level find v(diff) at=$&sample_time
   meas tran level_code find v(code) at=$&read_time
   let top_diff = v(top_p) - v(top_n)
   meas tran residue find top_diff at=$&read_time
-  if level = 10 or level_code = -1 or residue = 10
-    echo "residue: a measure failed in frame $&k"
+  meas tran plates find top_diff at=$&held_time
+  if level = 10 or level_code = -1 or residue = 10 or plates = 10
+    echo "failed first pass in frame $&k" >> residue_levels.txt
+    let failed = 1
   else
-    let rounded = floor(level_code + 0.5)
-    echo "$&level $&rounded $&residue" >> residue_levels.txt
+    let dac = (2*floor(floor(level_code + 0.5)/2) - 511)*lsb
+    let held[k] = plates
+    let scale_sum = scale_sum + (plates - residue)*dac
+    let dac_sum = dac_sum + dac*dac
   end
   let k = k + 1
+end
+
+if failed = 0
+  let scale = scale_sum/dac_sum
+  echo "array scale against the ideal DAC: $&scale"
+
+  * Second pass, every level at its balanced code. The code steps 0.1 us into
+  * the next frame, while every capacitor sits on vcm.
+  let balanced = vector(11)
+  let k = 0
+  while k < 11
+    let balanced[k] = floor(held[k]/(scale*lsb) + 512)
+    if balanced[k] < 0
+      let balanced[k] = 0
+    end
+    if balanced[k] > 1023
+      let balanced[k] = 1023
+    end
+    let k = k + 1
+  end
+  let code_pwl = vector(42)
+  let code_pwl[1] = balanced[0]
+  let k = 1
+  while k < 11
+    let code_pwl[4*k - 2] = (k + 0.1)*1u
+    let code_pwl[4*k - 1] = balanced[k - 1]
+    let code_pwl[4*k] = (k + 0.1001)*1u
+    let code_pwl[4*k + 1] = balanced[k]
+    let k = k + 1
+  end
+  alter @vcode[pwl] = code_pwl
+
+  * Each level is read just before the frame's last decision, with the
+  * preamplifier on and the array settled. Its input is read at the sampling
+  * instant.
+  tran 0.5n 11u 0 5n
+  let k = 0
+  while k < 11
+    let sample_time = k*frame + 5*period - 1n
+    let read_time = k*frame + 15*period - 0.5n
+    let level = 10
+    let level_code = -1
+    let residue = 10
+    meas tran level find v(diff) at=$&sample_time
+    meas tran level_code find v(code) at=$&read_time
+    let top_diff = v(top_p) - v(top_n)
+    meas tran residue find top_diff at=$&read_time
+    if level = 10 or level_code = -1 or residue = 10
+      echo "failed frame $&k" >> residue_levels.txt
+    else
+      let rounded = floor(level_code + 0.5)
+      echo "$&level $&rounded $&residue" >> residue_levels.txt
+    end
+    let k = k + 1
+  end
 end
 rusage time
 .endc

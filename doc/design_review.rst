@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits, and a third reading of the first landing's measurements raised cases 12 to 19. Cases 20 to 23 came up while the model and the logic's own benches were built.
+The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits, and a third reading of the first landing's measurements raised cases 12 to 19. Cases 20 to 23 came up while the model and the logic's own benches were built, and cases 24 to 33 from a fourth reading before the arrays were drawn.
 
 Findings
 --------
@@ -173,6 +173,71 @@ These cases came up while the model, its benches and the logic's own benches wer
      - serious
      - The array and its drivers form one subcircuit of the top level, ``jurvane_side``, which the model's front-end run uses, and the planted fault ``fault_array_bit_driver`` wires bit 5's capacitors to bit 4's driver there.
      - ``fault_array_bit_driver`` against row ``sndr_fault_check``.
+
+Cases from the review of the drawn arrays
+-----------------------------------------
+
+A fourth reading took the measurements of the landed converter and the plan's new section on the drawn array, and raised the cases below. Each run named is one of ``make check`` unless another command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 24
+     - The offset sigma of 1.57 mV came from 30 samples, whose one-sided 95 % upper bound is 1.28 times the estimate, so the run could not exclude 2.0 mV for a block that ships untrimmed. The budget took the kit's geometry factor for the whole pair (1.07), while an extracted device is one instance a finger (1.37 for 2 x 0.36 um).
+     - serious
+     - @@OFFSET_FIX@@
+     - ``comparator_offset`` (30 samples at tt, rows ``offset_sigma`` and ``offset_sigma_stretch``), and ``make offset-200``, whose 200 samples are recorded under Offset with 200 samples below.
+   * - 25
+     - The sampler's track time-constant spread was measured at 0.4, 0.9 and 1.4 V only, which misses the peak of the transmission gate's resistance between 1.0 and 1.1 V (at ss_cold 198 ohm at 1.0 V against 102 ohm at 0.9 V).
+     - serious
+     - ``sampler`` measures the time constant at eleven levels from 0.4 to 1.4 V and prints the level of the peak. The row stays listed as out of reach with the new figure, and its three earlier attempts were measured at three levels.
+     - ``sampler`` at every corner, row ``sampler_tau_spread`` (listed in signoff/pending).
+   * - 26
+     - The gain-error row at 5 % left 8.4 mV between full scale and the -0.5 dBFS sine's 0.944 V peak, where three times the 2.0 mV offset limit and 2 LSB need 9.9 mV.
+     - moderate
+     - The row is 4.8 %, under the 4.83 % that 9.9 mV allows.
+     - ``convert`` at every corner, row ``gain_error_limit``.
+   * - 27
+     - The array's weights and the top plate's parasitics rested on estimates (72 fF of top-plate wiring, 0.8 fF a unit on each bottom plate), which is not enough for a hard block.
+     - serious
+     - The array is drawn (``layout/cdac.tcl``) and every converter bench simulates both sides from its extraction. The extraction puts 21.5 fF from the top plate to vss.
+     - The array's own configuration (``signoff/cdac.toml``: DRC, LVS, extraction, row ``array_dnl``), and ``convert``, ``residue``, ``carries``, ``sampler``, ``dac_settling``, ``model`` and ``agreement`` on the extraction.
+   * - 28
+     - More gate area in the input pair would lower the offset, but 1.5 times the area adds about 0.6 % of gain error against the 0.3 % left under the gain-error row at ff_hot.
+     - serious
+     - The pair keeps its gate area. The margin comes from the shape of each finger and from the latch, which sits behind the preamplifier and does not load the top plate.
+     - ``comparator_offset`` and ``convert`` (row ``gain_error_limit``) at every corner.
+   * - 29
+     - A weight taken as a share of the array's sum halves a short or long bit's error, because the other groups take up the rest of the sum.
+     - minor
+     - The row holds the array's step at each carry, a bit's weight less every lower group and the dummy, which shows the error at full size.
+     - ``cdac_weights`` at every corner, row ``array_dnl``, and the planted fault ``fault_array_unit_bit`` (weights 257 and 127, 1.98 LSB).
+   * - 30
+     - The array's row is not one that the specification names, so it could not be locked, where its definition and limit could never be corrected.
+     - minor
+     - The array's locked file holds its corners only, and the row ``array_dnl`` is our own, in the array's configuration.
+     - ``signoff/cdac.toml``.
+   * - 31
+     - The comparator benches loaded each input with the first cut's 7.2 pF, while an array side is 10.2 pF, and the decision output saw 2 fF with no wire.
+     - minor
+     - @@BENCH_LOAD_FIX@@
+     - ``comparator_offset``, ``comparator_delay`` and ``comparator_noise`` at every corner.
+   * - 32
+     - The residue was read with the drivers at each level's ideal code, which ignores the 3.5 % gain error, so the plates sat up to 31 mV (16 LSB) off balance at +-0.95 V and the model's residue term moved by 0.37 LSB once they were balanced.
+     - moderate
+     - @@BALANCE_FIX@@
+     - ``residue`` at every corner (row ``residue_linearity``), and ``agreement`` at every corner (row ``model_agreement``).
+   * - 33
+     - ``make`` with no target built only the sampler's netlist, because the first rule of the included files became the default goal.
+     - minor
+     - The Makefile names ``all`` as its default goal.
+     - ``.ci/run`` builds with ``make check``, and ``make`` on a clean clone builds every target of ``make all``.
 
 Crossings of the ranges
 -----------------------
@@ -354,3 +419,9 @@ Segmentation fault in vvp
 
 Widening before inversion
    The logic bench first reported 2217 false failures on hold_cm, because ``10'(~released)`` widens the 9-bit vector before it inverts it and so sets bit 9. The expression is now ``{1'b0, ~released}``.
+
+Bottom lanes in the array's middle columns
+   The two middle columns of the array hold bits 5 to 0 and the dummy, six nets each. With a met2 lane for each net running the height of the column, every lane picked up about the same coupling to the top plate in the gaps between units, whatever its bit's unit count, and ``cdac_weights`` put the carry into bit 5 at -0.26 LSB. Each unit there now has a met2 tile of its own, which drops to a met1 lane underneath, so every unit of every bit sees about 1.25 fF of wiring. The worst carry is now 0.016 LSB at ff_hot.
+
+Substrate node under the array
+   The first drawn array had no substrate contact, and Magic's extraction gave a substrate node of its own with 40 fF to the top plate. A substrate tap under the top row of the ring now ties it to vss, and the top plate's capacitance to vss is 21.5 fF.

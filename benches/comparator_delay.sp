@@ -1,4 +1,4 @@
-* comparator decision time at +1 mV and -1 mV, each after 100 mV of the other sign
+* comparator decision time at +1 mV and -1 mV, each after 0.5 V of the other sign
 
 .param vdd=1.8 vcm=0.9 ibias=10u
 .param tcycle=62.5n
@@ -12,19 +12,21 @@ rclock clock_source latch_clk 50
 venable enable_source 0 pwl(0 0 {tcycle/2} 0 {tcycle/2+100p} {vdd})
 renable enable_source preamp_en 50
 
-* inputs: -100 mV, +1 mV, +100 mV, -1 mV in cycles 6 to 9, changed while the latch resets
-vdiff diff 0 pwl(0 -0.1 {1.6*tcycle} -0.1 {1.6*tcycle+1n} 0.001 {2.6*tcycle} 0.001 {2.6*tcycle+1n} 0.1
-+ {3.6*tcycle} 0.1 {3.6*tcycle+1n} -0.001)
+* inputs: -0.5 V, +1 mV, +0.5 V, -1 mV in cycles 6 to 9, changed while the latch resets
+vdiff diff 0 pwl(0 -0.5 {1.6*tcycle} -0.5 {1.6*tcycle+1n} 0.001 {2.6*tcycle} 0.001 {2.6*tcycle+1n} 0.5
++ {3.6*tcycle} 0.5 {3.6*tcycle+1n} -0.001)
 einp inp_source 0 vol='vcm + v(diff)/2'
 einn inn_source 0 vol='vcm - v(diff)/2'
 rinp inp_source inp 200
 rinn inn_source inn 200
-xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1 m=1
-xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1 m=1
+* one array side on each input, 10.2 pF in the kit's MIM model
+xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
+xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
 
 xdut vdd vss inp inn ibias preamp_en latch_clk decision comparator
-* logic input of the register that takes the decision
-cload decision vss 2f
+* About 150 um of met2 to the logic at 0.13 fF/um, and the D input of a
+* sky130_fd_sc_hd__dfxtp_1 (1.7 fF in the kit's tt Liberty)
+cload decision vss 22f
 
 .option method=gear
 .csparam half={vdd/2}

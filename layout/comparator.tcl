@@ -173,17 +173,24 @@ via2 0 $tail_y
 m3 0 $tail_y 0 [expr {$switch_y - 0.5}]
 via2 0 [expr {$switch_y - 0.5}]
 
-# Input pair: two rows of 32 fingers in a cross-coupled ABBA, a dummy finger at
-# each row end. The upper row runs A B B A, the lower one B A A B, where A is M1
-# on inp. Each row has its pre_n bus 0.6 above the centre, common on it and
-# pre_p 0.6 below.
-set row_y(1) 12.6
-set row_y(2) 9.0
-mos pair1 nfet_01v8 0 $row_y(1) 2 0.36 34 top
-mos pair2 nfet_01v8 0 $row_y(2) 2 0.36 34 bottom
+# Input pair: two rows of 12 fingers of 4 x 0.5 um in a cross-coupled ABBA, a
+# dummy finger at each row end. The upper row runs A B B A, the lower one
+# B A A B, where A is M1 on inp. Each row has its pre_n bus above the centre,
+# common on it and pre_p below, 1.2 um apart to keep the buses' coupling low.
+# The dummies' gates and outer strips go to vss (M51, M52), because a dummy
+# shorted to its drain put about 19 fF more on each preamp output and slowed
+# its recovery from a large input.
+set pair_fingers 12
+set bus 1.2
+set row_y(1) 15.6
+set row_y(2) 10.0
+set row_tie 12.8
+set row_end [expr {$pair_fingers + 2}]
+mos pair1 nfet_01v8 0 $row_y(1) 4 0.5 $row_end top
+mos pair2 nfet_01v8 0 $row_y(2) 4 0.5 $row_end bottom
 
 proc pair_side {row finger} {
-    # A or B for finger 1..32 of a row
+    # A or B for finger 1..12 of a row
     set inner [expr {($finger - 1) % 4 == 0 || ($finger - 1) % 4 == 3}]
     if {$row == 1} {return [expr {$inner ? "A" : "B"}]}
     return [expr {$inner ? "B" : "A"}]
@@ -192,21 +199,18 @@ proc pair_side {row finger} {
 foreach row {1 2} {
     set y $row_y($row)
     set name pair$row
-    set outer [expr {$row == 1 ? "A" : "B"}]
-    for {set s 0} {$s <= 34} {incr s} {
-        if {$s == 0 || $s == 34} {
-            set side $outer
-        } elseif {$s % 2 == 0} {
+    for {set s 1} {$s < $row_end} {incr s} {
+        if {$s % 2 == 0} {
             set side common
         } else {
             set side [pair_side $row $s]
         }
-        set offset [dict get {A 0.6 common 0 B -0.6} $side]
+        set offset [dict get [list A $bus common 0 B -$bus] $side]
         via1 [strip $name $s] [expr {$y + $offset}]
     }
-    m2 -14.5 [expr {$y + 0.6}] [strip $name 34] [expr {$y + 0.6}]
-    m2 [strip $name 0] $y [strip $name 34] $y
-    m2 [strip $name 0] [expr {$y - 0.6}] 14.5 [expr {$y - 0.6}]
+    m2 -14.5 [expr {$y + $bus}] [strip $name $row_end] [expr {$y + $bus}]
+    m2 [strip $name 0] $y [strip $name $row_end] $y
+    m2 [strip $name 0] [expr {$y - $bus}] 14.5 [expr {$y - $bus}]
     via2 0 $y
 
     # Gates: the near track on the contacts, the far one 0.6 beyond
@@ -214,7 +218,7 @@ foreach row {1 2} {
     set near $dev($name,pad)
     set far [expr {$near + 0.6 * $direction}]
     set near_side [expr {$row == 1 ? "A" : "B"}]
-    for {set g 1} {$g <= 32} {incr g} {
+    for {set g 1} {$g <= $pair_fingers} {incr g} {
         set x [gate $name $g]
         if {[pair_side $row $g] eq $near_side} {
             via1 $x $near h
@@ -225,29 +229,29 @@ foreach row {1 2} {
     }
     set inp_y [expr {$row == 1 ? $near : $far}]
     set inn_y [expr {$row == 1 ? $far : $near}]
-    m2 -15.5 $inp_y [gate $name 32] $inp_y
+    m2 -15.5 $inp_y [gate $name $pair_fingers] $inp_y
     m2 [gate $name 1] $inn_y 15.5 $inn_y
 
-    # Dummy fingers: gate, drain and source all on the outer drain, so that
-    # they carry no current and add no gate charge
-    foreach {g s} {0 0 33 34} {
-        m1 [gate $name $g] $near [strip $name $s] $near [strip $name $s] $y
+    # Dummy fingers: gate and outer strip to the tie between the rows
+    foreach {g s} [list 0 0 [expr {$row_end - 1}] $row_end] {
+        m1 [gate $name $g] $near [strip $name $s] $near [strip $name $s] $row_tie
     }
 }
 
+set pair_top [expr {$row_y(1) + 3.5}]
 tie p -12.0 6.5 12.0 6.5
-tie p -12.0 10.8 12.0 10.8
-tie p -12.0 15.1 12.0 15.1
-tie p -12.0 2.2 -12.0 15.1
-tie p 12.0 2.2 12.0 15.1
+tie p -12.0 $row_tie 12.0 $row_tie
+tie p -12.0 $pair_top 12.0 $pair_top
+tie p -12.0 2.2 -12.0 $pair_top
+tie p 12.0 2.2 12.0 $pair_top
 
 # pair nets to the sides
 m3 0 $row_y(1) 0 [expr {$switch_y + 0.5}]
 via2 0 [expr {$switch_y + 0.5}]
 set inp_low [expr {$dev(pair2,pad) - 0.6}]
 set inn_high [expr {$dev(pair1,pad) + 0.6}]
-foreach {x y} [list -14.5 [expr {$row_y(1) + 0.6}] -14.5 [expr {$row_y(2) + 0.6}] \
-    14.5 [expr {$row_y(1) - 0.6}] 14.5 [expr {$row_y(2) - 0.6}] \
+foreach {x y} [list -14.5 [expr {$row_y(1) + $bus}] -14.5 [expr {$row_y(2) + $bus}] \
+    14.5 [expr {$row_y(1) - $bus}] 14.5 [expr {$row_y(2) - $bus}] \
     -15.5 $dev(pair1,pad) -15.5 $inp_low 15.5 $inn_high 15.5 $dev(pair2,pad)] {
     via2 $x $y
 }
@@ -258,7 +262,7 @@ m3 15.5 $dev(pair2,pad) 15.5 $inn_high
 # Load resistors: 14 stripes of 18.5 um, D A B B A A B B A A B B A D, where A
 # is R1 (pre_n) and B is R2 (pre_p), each six stripes in series.
 
-set res_y 28.0
+set res_y 32.0
 set res_pitch 1.89
 set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 18.5 nx 14 guard 1]
 load comparator -silent
@@ -291,32 +295,34 @@ foreach y [list $res_top $res_bottom] {
     m1 -$ring_x $y [stripe 0] $y
     m1 $ring_x $y [stripe 13] $y
 }
-m1 -$ring_x [expr {$res_y - 11.0}] -$ring_x 15.1
-m1 $ring_x [expr {$res_y - 11.0}] $ring_x 15.1
-m1 -$ring_x 15.1 -12.0 15.1
-m1 $ring_x 15.1 12.0 15.1
+m1 -$ring_x [expr {$res_y - 11.0}] -$ring_x $pair_top
+m1 $ring_x [expr {$res_y - 11.0}] $ring_x $pair_top
+m1 -$ring_x $pair_top -12.0 $pair_top
+m1 $ring_x $pair_top 12.0 $pair_top
 
-# top: pre_n at stripe 1, vdd at 2 and 12, pre_p at 11
-set vdd_top [expr {$res_y + 13.2}]
-set pre_p_y [expr {$res_y + 14.0}]
-foreach {k y} [list 1 $vdd_top 2 $vdd_top 12 $vdd_top 11 $pre_p_y] {
+# Top ends: pre_n at stripe 1, pre_p at 11, vdd at 2 and 12. The two outputs
+# leave on m2 of the same length, each over one vdd stub, and the vdd strap
+# runs 1.6 um above both. vdd comes up both sides alike, so that pre_p and
+# pre_n see the same neighbours.
+set pre_exit [expr {$res_y + 12.8}]
+set vdd_top [expr {$res_y + 14.4}]
+foreach {k y} [list 1 $pre_exit 11 $pre_exit 2 $vdd_top 12 $vdd_top] {
     m1 [stripe $k] $res_top [stripe $k] $y
     via1 [stripe $k] $y
 }
-m2 [stripe 2] $vdd_top 17.5 $vdd_top
-m2 [stripe 1] $vdd_top -14.5 $vdd_top
-m2 [stripe 11] $pre_p_y 14.5 $pre_p_y
-via2 -14.5 $vdd_top
-via2 14.5 $pre_p_y
-m3 -14.5 [expr {$row_y(2) + 0.6}] -14.5 $vdd_top
-m3 14.5 [expr {$row_y(2) - 0.6}] 14.5 $pre_p_y
+m2 -14.5 $pre_exit -8.0 $pre_exit
+m2 8.0 $pre_exit 14.5 $pre_exit
+m2 -17.5 $vdd_top 17.5 $vdd_top
+foreach x {-14.5 14.5} {via2 $x $pre_exit}
 
-# vdd up the right side, from the pfet's tie to the resistors
+# vdd up both sides, from the pfet's tie on the right
 via1 7.0 3.2
 m2 7.0 3.2 17.5 3.2
 via2 17.5 3.2
-via2 17.5 $vdd_top
-m3 17.5 3.2 17.5 $vdd_top
+foreach x {-17.5 17.5} {
+    via2 $x $vdd_top
+    m3 $x 3.2 $x $vdd_top
+}
 
 # ---------------------------------------------------------------------------
 # Latch and logic, above the resistors and mirrored about x = 0 like the
@@ -327,12 +333,12 @@ m3 17.5 3.2 17.5 $vdd_top
 # comes down the axis on m4.
 
 # StrongARM tail and input pair, below the logic row
-set clock_y 46.0
-set arm_y 49.0
+set clock_y [expr {$res_y + 18.5}]
+set arm_y [expr {$clock_y + 4.0}]
 mos M10a nfet_01v8 -0.8 $clock_y 2 0.15 1 bottom 1
 mos M10b nfet_01v8 0.8 $clock_y 2 0.15 1 bottom
-mos M12 nfet_01v8 -1.5 $arm_y 2 0.5 2 top
-mos M11 nfet_01v8 1.5 $arm_y 2 0.5 2 top 1
+mos M12 nfet_01v8 -1.5 $arm_y 4 0.5 1 top
+mos M11 nfet_01v8 1.5 $arm_y 4 0.5 1 top 1
 foreach name {M10a M10b} {
     via1 [strip $name 0] [expr {$clock_y + 0.5}]
     via1 [strip $name 1] [expr {$clock_y - 0.5}]
@@ -345,7 +351,7 @@ via1 0 $dev(M10a,pad) h
 via23 0 $dev(M10a,pad)
 foreach name {M11 M12} {
     gate_bar $name
-    foreach i {0 2} {via1 [strip $name $i] [expr {$arm_y + 0.5}]}
+    via1 [strip $name 0] [expr {$arm_y + 0.5}]
     via1 [strip $name 1] [expr {$arm_y - 0.5}]
 }
 m2 [strip M12 1] [expr {$arm_y - 0.5}] [strip M11 1] [expr {$arm_y - 0.5}]
@@ -360,8 +366,7 @@ foreach {name x from} [list M11 [gate M11 0] 14.5 M12 [gate M12 0] -14.5] {
     via2 $x $pre_y
     m3 $from $pre_y $x $pre_y
 }
-m3 -14.5 $vdd_top -14.5 $pre_y
-m3 14.5 $pre_p_y 14.5 $pre_y
+foreach x {-14.5 14.5} {m3 $x [expr {$row_y(2) - $bus}] $x $pre_y}
 
 # Logic row: pfets over nfets, one gate a column. Gates meet in the gap, where
 # m3 tracks run from column to column, and each input leaves its gate on a tab
@@ -372,7 +377,7 @@ set vdd_y [expr {$logic_y + 9.395}]
 set vss_y [expr {$logic_y - 3.8}]
 proc track {k} {global logic_y; expr {$logic_y + 0.275 + 0.7 * $k}}
 
-proc column {name x pw nw input} {
+proc column {name x pw nw input {nl 0.15}} {
     global dev logic_y pfet_bottom vdd_y
     set flip [expr {$x > 0}]
     set top [track $input]
@@ -383,7 +388,7 @@ proc column {name x pw nw input} {
         set top $dev(${name}p,pad)
     }
     if {$nw > 0} {
-        mos ${name}n nfet_01v8 $x [expr {$logic_y - $nw / 2.0}] $nw 0.15 1 top $flip
+        mos ${name}n nfet_01v8 $x [expr {$logic_y - $nw / 2.0}] $nw $nl 1 top $flip
         set bottom $dev(${name}n,pad)
     }
     m1 $x $bottom $x $top
@@ -395,14 +400,16 @@ proc column {name x pw nw input} {
 
 proc drain {name} {strip ${name}p 0}
 
-# pfet drain, down to the nfet drain (join) or to tracks
+# pfet drain, down to the nfet drain (join) or to tracks. A longer nfet has its
+# drain further out, so the join ends in a short jog.
 proc output {name join args} {
     global pfet_bottom logic_y
     set x [drain $name]
     via1 $x [expr {$pfet_bottom + 0.25}]
     if {$join} {
-        via1 $x [expr {$logic_y - 0.25}]
-        m2 $x [expr {$pfet_bottom + 0.25}] $x [expr {$logic_y - 0.25}]
+        set low [strip ${name}n 0]
+        via1 $low [expr {$logic_y - 0.25}]
+        m2 $x [expr {$pfet_bottom + 0.25}] $x [expr {$logic_y - 0.25}] $low [expr {$logic_y - 0.25}]
     } elseif {[llength $args]} {
         m2 $x [expr {$pfet_bottom + 0.25}] $x [track [lindex [lsort -integer $args] 0]]
     }
@@ -417,8 +424,8 @@ proc to_vss {name} {
 proc net {k x1 x2} {m3 $x1 [track $k] $x2 [track $k]}
 
 # StrongARM latch
-column M16 -1 2 2 3
-column M15 1 2 2 1
+column M16 -1 2 2 3 0.5
+column M15 1 2 2 1 0.5
 column M18 -3 1 0 6
 column M17 3 1 0 6
 column M20 -5 1 0 6
@@ -435,22 +442,24 @@ foreach {pfet nfet} {M20 M16 M19 M15} {
     via1 $source [expr {$logic_y - 1.5}]
     m2 $source [expr {$logic_y - 1.5}] $source [expr {$arm_y + 0.5}]
 }
-m2 [drain M20] [expr {$arm_y + 0.5}] [strip M12 2] [expr {$arm_y + 0.5}]
-m2 [drain M19] [expr {$arm_y + 0.5}] [strip M11 2] [expr {$arm_y + 0.5}]
+m2 [drain M20] [expr {$arm_y + 0.5}] [strip M16n 1] [expr {$arm_y + 0.5}]
+m2 [drain M19] [expr {$arm_y + 0.5}] [strip M15n 1] [expr {$arm_y + 0.5}]
 net 6 -4.5 4.5
 net 2 -6.5 [drain M16]
 net 2 [drain M15] 6.5
 net 1 [drain M16] 0.5
 net 3 -0.5 [drain M15]
 
-# Set-reset latch, its input buffers and the output buffer
-foreach {name x pw nw input} {c7 -7 1 0.5 2 c8 -9 1 0.5 1 c12 -11 1 1 4 c11 -13 1 1 1 c15 -15 1 0.5 5
-        c5 7 1 0.5 2 c6 9 1 0.5 1 c10 11 1 1 5 c9 13 1 1 1 c13 15 1 0.5 4 c14 17 2 1 2} {
+# Set-reset latch, its input buffers and the output buffer. set and reset cross
+# the axis on tracks 5 and 7, so that track 4 stays empty and the latch nodes'
+# crossings on tracks 1 and 3 both have empty neighbours.
+foreach {name x pw nw input} {c7 -7 1 0.5 2 c8 -9 1 0.5 1 c12 -11 1 1 5 c11 -13 1 1 1 c15 -15 1 0.5 7
+        c5 7 1 0.5 2 c6 9 1 0.5 1 c10 11 1 1 7 c9 13 1 1 1 c13 15 1 0.5 5 c14 17 2 1 2} {
     column $name $x $pw $nw $input
 }
-foreach {name k} {c7 1 c8 1 c11 5 c15 2 c5 1 c6 1 c9 4 c13 2 c14 3} {output $name 1 $k}
-output c12 0 5
-output c10 0 4
+foreach {name k} {c7 1 c8 1 c11 7 c15 2 c5 1 c6 1 c9 5 c13 2 c14 3} {output $name 1 $k}
+output c12 0 7
+output c10 0 5
 foreach name {c7 c8 c12 c15 c5 c6 c10 c13 c14} {to_vss $name}
 foreach {stack load} {c11 c12 c9 c10} {
     set y [expr {$logic_y - 1.5}]
@@ -462,8 +471,8 @@ foreach sign {-1 1} {
     net 1 [expr {$sign * 9.22}] [expr {$sign * 12.5}]
     net 2 [expr {$sign * 15.22}] [expr {$sign * 16.5}]
 }
-net 4 -10.5 14.5
-net 5 -14.5 10.5
+net 5 -10.5 14.5
+net 7 -14.5 10.5
 net 3 [drain c14] 17.8
 
 # Clock and enable buffers
@@ -508,10 +517,12 @@ tie p -3.5 $tie_y 3.5 $tie_y
 tie p -3.5 $tie_y -3.5 $vss_y
 tie p 3.5 $tie_y 3.5 $vss_y
 foreach x [list -$ring_x $ring_x] {m1 $x [expr {$res_y + 11.0}] $x $vss_y}
-via3 17.5 $vdd_top
-m4 17.5 $vdd_top 17.5 $vdd_y
-via12 17.5 $vdd_y
-via3 17.5 $vdd_y
+foreach x {-17.5 17.5} {
+    via3 $x $vdd_top
+    m4 $x $vdd_top $x $vdd_y
+    via12 $x $vdd_y
+    via3 $x $vdd_y
+}
 
 # Ports
 label_port vdd m4 17.5 [expr {$vdd_top + 2.0}]

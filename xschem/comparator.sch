@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Preamplifier} 0 -620 0 0 0.5 0.5 {}
-T {Pair: gm/Id 22.3 at L 0.36 (VSB 0.3 table), 32 fingers of 2 um for WL 23 um2 and a cross-coupled ABBA in two rows, and 18.4 at ff_hot} 560 -280 0 0 0.2 0.2 {}
+T {Pair: 12 fingers of 4 x 0.5 um, WL 24 um2 as before, so the top plate sees the same gate. The wider, longer finger takes the mismatch geometry factor from 1.37 to 1.18 (1.14 mV). Cross-coupled ABBA in two rows} 560 -280 0 0 0.2 0.2 {}
 T {Loads: res_high_po 1.41 um wide for low mismatch, 25.9 kohm at tt, the longest that keeps 30.5 kohm at ss_hot (output above 1.1 V)} 760 -480 0 0 0.2 0.2 {}
 T {Mirror: gm/Id 17.6 at L 0.75, unit of 5 fingers x 2 um, tail is four units, the shortest L that keeps 88% of 40 uA at VDS 0.2 V} 0 380 0 0 0.2 0.2 {}
 T {Tail switch: minimum L, wide enough for 10 mV at 40 uA} 760 -60 0 0 0.2 0.2 {}
 T {Pulls the pair's sources to vdd while preamp_en is low, so that the pair holds no inversion charge while the top plates track} 760 40 0 0 0.2 0.2 {}
 T {StrongARM latch} 1400 -620 0 0 0.5 0.5 {}
-T {Latch pair: L 0.5 and 4 um so that its offset over the preamp gain stays near 0.4 mV} 1400 -120 0 0 0.2 0.2 {}
+T {Latch pair: one 4 x 0.5 um finger (factor 1.18), about 0.4 mV at the input. Twice the width slowed the preamp outputs after a 0.5 V input (gain 6.3 at ss_hot). Cross-coupled nfets at L 0.5 (factor 1.29 against 1.83 at 2/0.15), about 0.2 mV, at the cost of decision time only} 1400 -120 0 0 0.2 0.2 {}
 T {Set-reset latch and output buffer} 2400 -620 0 0 0.5 0.5 {}
 T {Clock and enable buffers} 2400 80 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -200 -560 0 0 {name=p1 lab=vdd}
@@ -30,12 +30,12 @@ C {sky130_fd_pr/res_high_po.sym} 600 -460 0 0 {name=R2 W=1.41 L=111 model=res_hi
 C {devices/lab_pin.sym} 600 -490 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l5 lab=pre_p}
 C {devices/lab_pin.sym} 580 -460 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1 L=0.36 W=64 nf=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1 L=0.5 W=48 nf=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -290 0 0 {name=l7 lab=pre_n}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l8 lab=inp}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l9 lab=common}
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M2 L=0.36 W=64 nf=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M2 L=0.5 W=48 nf=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -290 0 0 {name=l11 lab=pre_p}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l12 lab=inn}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l13 lab=common}
@@ -80,22 +80,22 @@ C {devices/lab_pin.sym} 1620 170 0 0 {name=l49 lab=latch_tail}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l50 lab=clock}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M11 L=0.5 W=4 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M11 L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l53 lab=mid_n}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l54 lab=pre_p}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l55 lab=latch_tail}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M12 L=0.5 W=4 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M12 L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l57 lab=mid_p}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l58 lab=pre_n}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l59 lab=latch_tail}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M13 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M13 L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -230 0 0 {name=l61 lab=latch_n}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l62 lab=latch_p}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l63 lab=mid_n}
 C {devices/lab_pin.sym} 1520 -200 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=M14 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=M14 L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l65 lab=latch_p}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l66 lab=latch_n}
 C {devices/lab_pin.sym} 1720 -170 0 0 {name=l67 lab=mid_p}
@@ -281,3 +281,14 @@ C {devices/lab_pin.sym} 3220 -810 0 0 {name=l217 lab=sense_p}
 C {devices/lab_pin.sym} 3180 -780 0 0 {name=l218 lab=sense_p_b}
 C {devices/lab_pin.sym} 3220 -750 0 0 {name=l219 lab=vss}
 C {devices/lab_pin.sym} 3220 -780 0 0 {name=l220 lab=vss}
+T {Pair dummies: the end finger of each row, off, so the preamp output does not carry their gates} 400 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -680 0 0 {name=M51 L=0.5 W=8 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -710 0 0 {name=l221 lab=pre_n}
+C {devices/lab_pin.sym} 380 -680 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 420 -650 0 0 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 420 -680 0 0 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -680 0 0 {name=M52 L=0.5 W=8 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -710 0 0 {name=l225 lab=pre_p}
+C {devices/lab_pin.sym} 580 -680 0 0 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 620 -650 0 0 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 620 -680 0 0 {name=l228 lab=vss}

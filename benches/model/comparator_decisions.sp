@@ -21,12 +21,14 @@ einp inp_source 0 vol='vcm + v(diff)/2'
 einn inn_source 0 vol='vcm - v(diff)/2'
 rinp inp_source inp 200
 rinn inn_source inn 200
-xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=72 L=72 MF=1 m=1
-xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=72 L=72 MF=1 m=1
+* one array side on each input, 10.2 pF in the kit's MIM model
+xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
+xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
 
 xdut vdd vss inp inn ibias preamp_en latch_clk decision comparator
-* logic input of the register that takes the decision
-cload decision vss 2f
+* About 150 um of met2 to the logic at 0.13 fF/um, and the D input of a
+* sky130_fd_sc_hd__dfxtp_1 (1.7 fF in the kit's tt Liberty)
+cload decision vss 22f
 
 * The small decisions hang on about 1 mV at the preamplifier's output, on a
 * common mode of 1.3 V. At the default reltol the largest time step moved a

@@ -20,11 +20,14 @@ vcommon inp_mid 0 {vcm}
 vcommon_n inn_source 0 {vcm}
 rinp inp_source inp 200 noisy=0
 rinn inn_source inn 200 noisy=0
-xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=72 L=72 MF=1 m=1
-xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=72 L=72 MF=1 m=1
+* one array side on each input, 10.2 pF in the kit's MIM model
+xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
+xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
 
 xdut vdd vss inp inn ibias preamp_en latch_clk decision comparator
-cload decision vss 2f
+* About 150 um of met2 to the logic at 0.13 fF/um, and the D input of a
+* sky130_fd_sc_hd__dfxtp_1 (1.7 fF in the kit's tt Liberty)
+cload decision vss 22f
 
 * Latch probes. The inductors hold the StrongARM nodes at their precharge level
 * in the operating point and are open at every analysis frequency. In the

@@ -12,16 +12,31 @@ set ibias 10e-6
 set tail_ratio 4
 set tail_mirror_min 0.88
 set finger_width 2.0
+set pair_finger_width 4.0
 set pair_finger_step 4
 set pair_area_min 22.0
 set pair_gmid_ff_hot_min 15.4
-set pair_gmid_ff_hot_goal 16.5
+set pair_gmid_ff_hot_goal 17.5
 set headroom_max 0.75
 set headroom_margin 0.05
 set load_width 1.41
 set load_ss_hot_max 30.5e3
 set gain_min 7.0
 set output_cm_min 1.1
+
+# Offset budget. The kit's Vth mismatch is A_VT / sqrt(W L) times a geometry
+# factor of each instance, and an extracted finger is an instance of its own.
+# The latch terms are referred to the input through the preamp gain at tt. The
+# cross-coupled nfets' share was measured on the extraction at about a third
+# of what their Vth sigma over the gain gives, and the pfets and loads are
+# measured shares.
+set nfet_avt 3.36
+set offset_target 1.4
+set latch_pair {fingers 1 width 4.0 length 0.5}
+set latch_cross {fingers 1 width 2.0 length 0.5}
+set cross_share 0.33
+set pfet_offset 0.07
+set load_offset 0.1
 
 set corners {
     tt      {table pair    process tt res nom  temp 27  vdd 1.8}
@@ -83,14 +98,24 @@ proc at_ss_cold {context density length field} {
 }
 
 proc um {value} {format %.2f $value}
+
+proc geometry_factor {width length} {
+    expr {(0.008 * 8 / $length + 0.992) * (0.035 * 7 / $width + 0.965) * (0.001 * 56 / ($width * $length) + 0.999)}
+}
+
+# Differential Vth sigma in mV of a pair of devices of nf fingers each
+proc pair_sigma {fingers width length} {
+    global nfet_avt
+    expr {sqrt(2) * $nfet_avt * [geometry_factor $width $length] / sqrt($fingers * $width * $length)}
+}
 proc micro {value} {format %.2f [expr {$value * 1e6}]}
 
 # Rules
 
 puts "Rules"
-puts "  pair: fewest $finger_width um fingers, a multiple of $pair_finger_step for the two-row ABBA common centroid,\
+puts "  pair: fewest $pair_finger_width um fingers, a multiple of $pair_finger_step for the two-row ABBA common centroid,\
     for WL >= $pair_area_min um^2, at the grid L with the lowest\
-    VGS at ss_cold among those whose gm/Id at ff_hot is >= $pair_gmid_ff_hot_goal (within 5 mV, the longer L)"
+    offset among those whose gm/Id at ff_hot is >= $pair_gmid_ff_hot_goal (10% over the gain row there)"
 puts "  tail and diode: $tail_ratio units and 1 unit of $unit_fingers x $finger_width um at the shortest grid L whose tail,\
     at the diode's VGS and VDS 0.2 V, carries at least [expr {round($tail_mirror_min * 100)}]% of $tail_ratio times ibias"
 puts "  load: res_high_po $load_width um wide, the longest length on a 0.01 um step with R <= [expr {$load_ss_hot_max / 1e3}] kohm at ss_hot"
@@ -100,12 +125,13 @@ puts ""
 # Input pair
 
 puts "Pair candidates"
-puts [format "  %6s %7s %8s %8s %8s %8s %12s" L fingers WL gm/Id ff_hot ss_cold "VGS ss_cold"]
+puts [format "  %6s %7s %8s %8s %8s %8s %12s %7s %9s" L fingers WL gm/Id ff_hot ss_cold "VGS ss_cold" factor "sigma mV"]
 set pair {}
 foreach length $lengths {
-    set fingers [expr {int(ceil($pair_area_min / ($finger_width * $length) - 1e-9))}]
+    set fingers [expr {int(ceil($pair_area_min / ($pair_finger_width * $length) - 1e-9))}]
     set fingers [expr {$pair_finger_step * int(ceil($fingers / double($pair_finger_step)))}]
-    set width [expr {$fingers * $finger_width}]
+    set width [expr {$fingers * $pair_finger_width}]
+    set sigma [pair_sigma $fingers $pair_finger_width $length]
     set density [expr {$pair_current / $width}]
     set row [list $length $fingers [expr {$width * $length}]]
     foreach context {pair ff_hot ss_cold} {
@@ -120,19 +146,19 @@ foreach length $lengths {
     } else {
         lappend row [format %.3f $vgs]
     }
-    puts [format "  %6s %7d %8.2f %8s %8s %8s %12s" {*}$row]
+    puts [format "  %6s %7d %8.2f %8s %8s %8s %12s %7.3f %9.3f" {*}$row [geometry_factor $pair_finger_width $length] $sigma]
     lassign [lrange $row 3 end] g_pair g_ff g_cold vgs
     if {"-" in [list $g_pair $g_ff $g_cold $vgs] || $g_ff < $pair_gmid_ff_hot_goal} {
         continue
     }
-    if {$pair eq "" || $vgs <= [lindex $pair 4] + 0.005} {
-        set pair [list $length $fingers $width $density $vgs]
+    if {$pair eq "" || $sigma < [lindex $pair 5]} {
+        set pair [list $length $fingers $width $density $vgs $sigma]
     }
 }
 if {$pair eq ""} {
     fail "no length gives the pair gm/Id >= $pair_gmid_ff_hot_goal at ff_hot inside the tables"
 }
-lassign $pair pair_length pair_fingers pair_width pair_density pair_vgs_ss_cold
+lassign $pair pair_length pair_fingers pair_width pair_density pair_vgs_ss_cold pair_offset
 set pair_gmid [density_gmid pair $pair_density $pair_length]
 set pair_vgs [operating pair $pair_density $pair_length vgs]
 
@@ -263,7 +289,7 @@ set pair_predicted [expr {$tail_predicted / 2}]
 puts ""
 puts "Sizes (W is the finger width; id, gm and vdsat at tt)"
 puts [format "  %-6s %-10s %-5s %-6s %-7s %-7s %-7s %s" device "nf x W" L gm/Id id_uA gm_uS vdsat table]
-device_line pair "$pair_fingers x [um $finger_width]" $pair_length $pair_gmid $pair_current \
+device_line pair "$pair_fingers x [um $pair_finger_width]" $pair_length $pair_gmid $pair_current \
     [operating pair $pair_density $pair_length vdsat] pair
 device_line tail "[expr {$tail_ratio * $unit_fingers}] x [um $finger_width]" $tail_length $tail_gmid $tail_predicted $tail_vdsat tail
 device_line diode "$unit_fingers x [um $finger_width]" $tail_length $diode_gmid $ibias $diode_vdsat tt
@@ -309,6 +335,32 @@ dict for {corner settings} $corners {
         lappend missed "pair gm/Id [format %.2f $g] < $pair_gmid_ff_hot_min at ff_hot"
     }
 }
+# Offset budget, with the latch referred through the lower tt gain
+set gain_tt [expr {[density_gmid pair [expr {$pair_predicted / $pair_width}] $pair_length] * $pair_predicted * [load_resistance tt $load_length]}]
+set terms [list "input pair M1, M2" $pair_fingers $pair_finger_width $pair_length $pair_offset]
+foreach {label sizes share} [list "latch pair M11, M12" $latch_pair 1.0 "cross-coupled M13, M14" $latch_cross $cross_share] {
+    set sigma [pair_sigma [dict get $sizes fingers] [dict get $sizes width] [dict get $sizes length]]
+    lappend terms $label [dict get $sizes fingers] [dict get $sizes width] [dict get $sizes length] \
+        [expr {$sigma * $share / $gain_tt}]
+}
+puts ""
+puts "Offset budget at tt (A_VT $nfet_avt mV um, geometry factor of each drawn finger, latch over a gain of [format %.2f $gain_tt])"
+puts [format "  %-24s %7s %10s %7s %9s" item fingers "W x L" factor "sigma mV"]
+set total 0.0
+foreach {label fingers width length sigma} $terms {
+    puts [format "  %-24s %7d %10s %7.3f %9.3f" $label $fingers "[um $width] x [um $length]" [geometry_factor $width $length] $sigma]
+    set total [expr {$total + $sigma * $sigma}]
+}
+foreach {label sigma} [list "latch pfets, measured" $pfet_offset "loads, measured" $load_offset] {
+    puts [format "  %-24s %7s %10s %7s %9.3f" $label "" "" "" $sigma]
+    set total [expr {$total + $sigma * $sigma}]
+}
+set total [expr {sqrt($total)}]
+puts [format "  %-24s %7s %10s %7s %9.3f" total "" "" "" $total]
+if {$total > $offset_target} {
+    lappend missed "offset sigma [format %.3f $total] mV > $offset_target mV"
+}
+
 if {$headroom > $headroom_max} {
     lappend missed "pair VGS plus tail vdsat [format %.3f $headroom] V > $headroom_max V at ss_cold"
 }

@@ -15,13 +15,13 @@ rclock clock_source latch_clk 50
 venable enable_source 0 pwl(0 0 {tcycle/2} 0 {tcycle/2+100p} {vdd})
 renable enable_source preamp_en 50
 
-* inputs through the sampler's 200 ohm onto one array side's top plate each
+* inputs through the sampler's 200 ohm onto one array side's top plate each,
+* 10.2 pF in the kit's MIM model
 vdiff diff 0 dc 0
 einp inp_source 0 vol='vcm + v(diff)/2'
 einn inn_source 0 vol='vcm - v(diff)/2'
 rinp inp_source inp 200
 rinn inn_source inn 200
-* one array side on each input, 10.2 pF in the kit's MIM model
 xtop_p inp vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
 xtop_n inn vss sky130_fd_pr__cap_mim_m3_1 W=71.3 L=71.3 MF=1 m=1
 

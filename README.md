@@ -17,7 +17,7 @@ The input is sampled on the top plates of two binary arrays of 512 MIM units of 
 
 ## Results
 
-Every figure below comes from the last CI run, `.ci/run` on a clean clone of commit e414dcf, whose `make check` ran `signoff run` on `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator is simulated on its extracted layout (capacitance only) wherever it appears, in the whole converter and in the model's block runs too. The sampler, the drivers and the array are schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run.
+Every figure below comes from the last CI run, `.ci/run` on a clean clone of commit e414dcf, whose `make check` ran `signoff run` on `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator and both capacitor arrays are simulated on their extracted layouts (capacitance only) wherever they appear, in the whole converter and in the model's block runs too. The sampler and the drivers are schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ The track time-constant spread is out of reach with CMOS transmission gates at 1
 
 ### Front end
 
-The residue bench (`benches/residue.sp`) holds eleven unequally spaced DC levels over ±0.95 V on both samplers, arrays and drivers with the comparator attached, in the real sample and preamp_en timing. For each level it sets the drivers from sources to the level's ideal code and reads the differential top plates just before the last decision would be taken, with the preamplifier on and the array balanced. Bit 0 of a code switches nothing, so `benches/residue_post.py` subtracts the ideal residue Vin - Vdac(D) before it fits the end-point line and reports the largest deviation and the fitted gain.
+The residue bench (`benches/residue.sp`) holds eleven unequally spaced DC levels over ±0.95 V on both samplers, arrays and drivers with the comparator attached, in the real sample and preamp_en timing. A first pass sets the drivers from sources to each level's ideal code and reads the plates once they are held, before the preamplifier starts, and again at the ideal code, which gives the array's scale against the ideal DAC. The second pass sets each level's balanced code, the ideal code of its held difference over that scale, and reads the differential top plates just before the last decision would be taken, with the preamplifier on and the plates within about 1 LSB of balance (printed as `balance_error_lsb`). The ideal code alone ignores the gain error and left the plates up to 16 LSB apart at ±0.95 V. Bit 0 of a code switches nothing, so `benches/residue_post.py` subtracts the ideal residue Vin - Vdac(D) before it fits the end-point line and reports the largest deviation and the fitted gain.
 
 The sampler's nfet opens two inverter delays after sample falls and its pfet three. When the pfet opened first, its channel charge ran back to the input through the still conducting nfet by an amount that depended on the input, and the residue bowed by 0.55 LSB at tt and 0.83 LSB at ff_hot.
 
@@ -84,7 +84,7 @@ The eight DC inputs lie far from the major carries, so the carries bench (`bench
 
 The SNDR rows are judged on a real-number model of the converter (`model/jurvane_model.sv`) that wraps the same `rtl/sar_logic.sv` and runs in Icarus. Each side's top plate follows its input through a first-order lag whose time constant depends on the plate's level, taken from the sampler at that corner, so the sampler's input-dependent tracking error is in every sample. When sample falls, each side holds its plate with kT/C noise from its own measured capacitance, and the front end's residue term is added at the held differential level. From then on a side's plate is its held value plus, for every released capacitor, the capacitor's measured weight times its bottom plate's step from vcm, less the part of the last capacitor's step that has not settled when the latch fires. The comparator compares the plates' difference with its offset (the input at which its decision turns to 1) after adding a Gaussian input noise, and answers after t(v) = t(1 mV) + tau ln(1 mV / |v|), never faster than its large-signal delay. An answer that would come after latch_clk falls is never made, and the register takes the previous decision again.
 
-The `model` bench (`benches/model.py`) takes every parameter from block simulations at its own corner and mismatch sample, through the cells that signoff gives it. `benches/model_comparator.py` searches the offset by bisection within one transient, times decisions at 1 mV, 100 uV and 100 mV beyond it, and estimates the noise as `comparator_noise` does. `benches/model_frontend.py` runs one transient of both samplers, both array sides of the top level (the subcircuit `jurvane_side` in `spice/jurvane.spice`, so a wiring slip there reaches the model) and the comparator's input. It releases the capacitors one a cycle with the preamplifier off to read each one's weight and its settling at the latch edge, pushes a known charge into each held plate for the capacitance, steps the input by 10 mV at seven levels for the track time constants, and holds each level with the drivers at its ideal code and the preamplifier on. The settled top plates less what the held input and the weights give is the residue term. The weights are read with the preamplifier off, because its pair takes charge from the plates by an amount that depends on how far apart they are, while every decision that matters is taken near balance, where the residue term holds what the pair takes. The model then converts a coherent 4096-point sine at -0.5 dBFS in bin 2047 (499.756 kHz at 1 MS/s), and `benches/spectrum.py` gives SNDR, SFDR, ENOB and the distance of the sine's end codes from 0 and 1023.
+The `model` bench (`benches/model.py`) takes every parameter from block simulations at its own corner and mismatch sample, through the cells that signoff gives it. `benches/model_comparator.py` searches the offset by bisection within one transient, times decisions at 1 mV, 100 uV and 100 mV beyond it, and estimates the noise as `comparator_noise` does. `benches/model_frontend.py` runs one transient of both samplers, both array sides of the top level (the subcircuit `jurvane_side` in `spice/jurvane.spice`, so a wiring slip there reaches the model) and the comparator's input. It releases the capacitors one a cycle with the preamplifier off to read each one's weight and its settling at the latch edge, pushes a known charge into each held plate for the capacitance, steps each top plate by 10 mV at every 0.1 V from 0.4 to 1.4 V for the track time constants, and holds each level with the preamplifier on and the drivers at the code that a successive approximation over the measured weights picks from the held plates, so that the plates sit near balance. The settled top plates less what the held input and the weights give is the residue term. The weights are read with the preamplifier off, because its pair takes charge from the plates by an amount that depends on how far apart they are, while every decision that matters is taken near balance, where the residue term holds what the pair takes. The model then converts a coherent 4096-point sine at -0.5 dBFS in bin 2047 (499.756 kHz at 1 MS/s), and `benches/spectrum.py` gives SNDR, SFDR, ENOB and the distance of the sine's end codes from 0 and 1023.
 
 The `agreement` bench runs the same block simulations, converts the eight DC levels of `convert` once each on the transistors (the whole top level with the logic through d_cosim) and on the model with its noise off, and prints the largest code difference.
 
@@ -95,6 +95,16 @@ The `agreement` bench runs the same block simulations, converts the eight DC lev
 The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic device generators at hand-written coordinates and wires them with plain boxes. The preamplifier and the latch share one vertical axis of symmetry. At the bottom is the tail mirror, with the diode in the middle, two units on each side and a dummy at each end. Above it are the tail switch and the input pair, whose 64 fingers form a cross-coupled ABBA in two rows with a dummy finger at each row end. The load resistors follow as 14 stripes in the order D A B B A A B B A A B B A D, six stripes in series for each load. The latch sits on top, with the StrongARM in the middle, the two halves of the set-reset latch mirrored on either side of it and the clock and enable buffers at the left end. The clock comes down the axis on metal 4, because a fraction of a femtofarad of unequal clock coupling onto the latch nodes was enough to turn a 1 mV decision (see the design review).
 
 `make` writes build/layout/comparator.gds, and `make comparator-picture` redraws the picture above from it. The comparator's own configuration, `signoff/comparator.toml`, holds the layout to DRC, LVS and the decision-time row on the extraction.
+
+## Capacitor array layout
+
+![Capacitor array layout, one side](doc/cdac_layout.png)
+
+Each array side is one cell, drawn by `layout/cdac.tcl` and placed twice at the top level. The 512 units of 3 x 3 um sit on a grid of 16 columns by 32 rows at a pitch of 4.5 by 4.8 um, inside a ring of 100 dummy units whose plates are both on vss. Every unit of a bit has a partner placed point-symmetrically about the centre of the grid, so a linear gradient across the array leaves every weight unchanged. Columns 0 to 6 hold bits 8, 7, 8, 6, 8, 7 and 8, and columns 15 to 9 mirror them. The two middle columns hold bits 5 to 0 and the dummy unit that stays on vcm, with bit 0 and that dummy on the two centre sites.
+
+The top plate is contacted by via3 and joined on metal 4, with a strap down each column and a bar across the top row, and it leaves through a gap in the top of the ring. The bottom plates are metal 3. In the outer columns each bit's plates are joined by one metal 2 track under the column, which also fills the gaps between units, so the top plate sees its own units' bottom plates there rather than the substrate. In the middle columns each unit has a metal 2 tile of its own that drops to a metal 1 lane, so that every unit of every bit sees the same wiring. The ports bot8 to bot0 and vcm come out on metal 1 buses below the ring, and a substrate tap under the ring's top row is tied to vss.
+
+One side measures 81.1 by 170.5 um (13,836 um2), 27,672 um2 for both. `make` writes build/layout/cdac.gds, and `make cdac-picture` redraws the picture above from it. The array's own configuration, `signoff/cdac.toml`, holds the layout to DRC, LVS and extraction, and holds the row `array_dnl` on the extraction at every corner. The `cdac_weights` bench sets the top plate to vcm with an initial condition and leaves it floating, then moves each of the ten groups (the nine bits and the dummy unit) from vcm to vrefp in turn, through 50 ohm with 100 ps edges. A group's weight is its top-plate step as a share of the sum of all ten steps, times 512, so the top plate's own parasitic cancels. The step at the carry into bit k is that bit's weight less the sum of every lower group, which is zero for an ideal array, and `array_dnl_lsb` is its largest magnitude over bits 1 to 8. A known charge pushed into the floating top plate at the end gives the absolute scale, from which the bench prints `top_parasitic_ff`, the top plate's capacitance to nodes that do not switch.
 
 ## Logic
 
@@ -146,7 +156,7 @@ The logic bench (`benches/logic_bench.sv`, run by `benches/logic_bench.sh` or `m
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells: comparator, sampler, dac_driver |
-| layout | the comparator's layout as a Magic script, and the script that draws its picture |
+| layout | the comparator's and the capacitor array's layouts as Magic scripts, and the scripts that draw their pictures |
 | spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic and its clock gate in SystemVerilog, and the Verilator wrapper for d_cosim |
 | model | the converter's real-number model and its spectrum testbench |

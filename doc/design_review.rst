@@ -226,12 +226,12 @@ A fourth reading took the measurements of the landed converter and the plan's ne
    * - 31
      - The comparator benches loaded each input with the first cut's 7.2 pF, while an array side is 10.2 pF, and the decision output saw 2 fF with no wire.
      - minor
-     - @@BENCH_LOAD_FIX@@
+     - Each input of the comparator benches carries a 71.3 x 71.3 um MIM (10.2 pF in the kit's model), and the decision output 22 fF for about 150 um of metal 2 and the D input of a sky130_fd_sc_hd__dfxtp_1. The cycle before each 1 mV decision of ``comparator_delay`` applies 0.5 V of the other sign. The model's comparator decks take the same loads.
      - ``comparator_offset``, ``comparator_delay`` and ``comparator_noise`` at every corner.
    * - 32
      - The residue was read with the drivers at each level's ideal code, which ignores the 3.5 % gain error, so the plates sat up to 31 mV (16 LSB) off balance at +-0.95 V and the model's residue term moved by 0.37 LSB once they were balanced.
      - moderate
-     - @@BALANCE_FIX@@
+     - Both benches pick each level's code from a first pass. ``residue`` reads every level's plates once held, before the preamplifier starts, and at the ideal code, fits the array's scale against the ideal DAC, and runs a second transient with each level at the ideal code of its held difference over that scale. The model's front end stops 25 ns after each hold and picks the code by a successive approximation over the weights measured earlier in the same run. The DAC's levels lie 2 LSB apart, so 1 LSB from balance is the best that any code reaches. The plates sat 0.76 LSB from balance at tt and 1.29 LSB at ff_hot in ``residue`` (``signoff sim`` on the extracted arrays), and 0.67 LSB in the model's front end at tt (schematic array).
      - ``residue`` at every corner (row ``residue_linearity``), and ``agreement`` at every corner (row ``model_agreement``).
    * - 33
      - ``make`` with no target built only the sampler's netlist, because the first rule of the included files became the default goal.
@@ -425,3 +425,15 @@ Bottom lanes in the array's middle columns
 
 Substrate node under the array
    The first drawn array had no substrate contact, and Magic's extraction gave a substrate node of its own with 40 fF to the top plate. A substrate tap under the top row of the ring now ties it to vss, and the top plate's capacitance to vss is 21.5 fF.
+
+Codes from the weights alone
+   The first try at balanced codes in the model's front end took each level's code from the measured weights and the input level. The held difference already exceeds the input by about 1.3 % at tt (12 mV at 0.95 V), through the sampler's charge injection, and the weights know nothing of it, so the plates would have stayed up to 6 LSB apart. The code is now picked from the plates as they are held, before the preamplifier starts. Plates read with the preamplifier already on predicted the balanced read worse, about 1.4 LSB off at 0.95 V.
+
+Residue bench stopped at each hold
+   A version of ``residue`` that stopped its transient after each level's hold, set the code in the control section and resumed ran about 20 times slower than the deck before it, and a run at tt was stopped after 11 minutes. The cause was not found. The bench now runs the whole transient twice, the first time at the ideal codes to pick the balanced ones, which takes 3.7 minutes at tt on the extracted arrays against about 1.9 minutes for one pass.
+
+Sampler bench at eleven levels
+   Stepping the input at eleven levels lengthened the sampler bench's first transient to 2.3 us, and at its 10 ps step it took 10 minutes 49 seconds at tt. A 50 ps step moved no time constant by more than 0.4 ps and takes 5 minutes 15 seconds.
+
+Pair dummies on the preamplifier outputs
+   With the input pair redrawn as 12 fingers a device, the row-end dummies first had their drains on the preamplifier's outputs, as before. They added capacitance and charge there and slowed the outputs' recovery from a large input of the other sign. Their gates are now tied off to vss (M51 and M52).

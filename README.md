@@ -92,7 +92,7 @@ The `agreement` bench runs the same block simulations, converts the eight DC lev
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic device generators at hand-written coordinates and wires them with plain boxes. The preamplifier and the latch share one vertical axis of symmetry. At the bottom is the tail mirror, with the diode in the middle, two units on each side and a dummy at each end. Above it are the tail switch and the input pair, whose 64 fingers form a cross-coupled ABBA in two rows with a dummy finger at each row end. The load resistors follow as 14 stripes in the order D A B B A A B B A A B B A D, six stripes in series for each load. The latch sits on top, with the StrongARM in the middle, the two halves of the set-reset latch mirrored on either side of it and the clock and enable buffers at the left end. The clock comes down the axis on metal 4, because a fraction of a femtofarad of unequal clock coupling onto the latch nodes was enough to turn a 1 mV decision (see the design review).
+The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic device generators at hand-written coordinates and wires them with plain boxes. The preamplifier and the latch share one vertical axis of symmetry. At the bottom is the tail mirror, with the diode in the middle, two units on each side and a dummy at each end. Above it are the tail switch and the input pair, whose 24 fingers of 4 x 0.5 um form a cross-coupled ABBA in two rows with a dummy at each row end. The dummies' gates are tied off to vss (M51 and M52), because dummies shorted to the preamplifier's outputs slowed their recovery from a large input. The load resistors follow as 14 stripes in the order D A B B A A B B A A B B A D, six stripes in series for each load. pre_p and pre_n leave the loads on equal wiring under a vdd strap drawn symmetrically about the axis. The latch sits on top, with the StrongARM in the middle, the two halves of the set-reset latch mirrored on either side of it and the clock and enable buffers at the left end. The clock comes down the axis on metal 4, because a fraction of a femtofarad of unequal clock coupling onto the latch nodes was enough to turn a 1 mV decision (see the design review).
 
 `make` writes build/layout/comparator.gds, and `make comparator-picture` redraws the picture above from it. The comparator's own configuration, `signoff/comparator.toml`, holds the layout to DRC, LVS and the decision-time row on the extraction.
 

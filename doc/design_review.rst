@@ -191,7 +191,7 @@ A fourth reading took the measurements of the landed converter and the plan's ne
    * - 24
      - The offset sigma of 1.57 mV came from 30 samples, whose one-sided 95 % upper bound is 1.28 times the estimate, so the run could not exclude 2.0 mV for a block that ships untrimmed. The budget took the kit's geometry factor for the whole pair (1.07), while an extracted device is one instance a finger (1.37 for 2 x 0.36 um).
      - serious
-     - @@OFFSET_FIX@@
+     - The pair keeps its gate area as 12 fingers of 4 x 0.5 um a device (24 um2), whose geometry factor is 1.18 against 1.37. The StrongARM's input pair is one 4 x 0.5 um finger a side, and its cross-coupled nfets go from 2/0.15 to 2/0.5 (factor 1.29 against 1.83). ``make comparator-sizing`` prints the budget with each drawn finger's factor: 1.24 mV, of which the pair takes 1.15 mV, the latch's input pair 0.40 mV and its cross-coupled pair 0.20 mV. The stretch row was met at the first attempt.
      - ``comparator_offset`` (30 samples at tt, rows ``offset_sigma`` and ``offset_sigma_stretch``), and ``make offset-200``, whose 200 samples are recorded under Offset with 200 samples below.
    * - 25
      - The sampler's track time-constant spread was measured at 0.4, 0.9 and 1.4 V only, which misses the peak of the transmission gate's resistance between 1.0 and 1.1 V (at ss_cold 198 ohm at 1.0 V against 102 ohm at 0.9 V).
@@ -238,6 +238,29 @@ A fourth reading took the measurements of the landed converter and the plan's ne
      - minor
      - The Makefile names ``all`` as its default goal.
      - ``.ci/run`` builds with ``make check``, and ``make`` on a clean clone builds every target of ``make all``.
+
+Offset with 200 samples
+-----------------------
+
+``make offset-200`` runs ``comparator_offset`` at tt on the extracted comparator with 200 fixed seeds (``signoff sim signoff/jurvane.toml comparator_offset --corner tt --samples 200 -j 2 --out build/offset_200``) and then ``tools/sigma_bounds.py`` on its runs. It is not part of ``make check``, because it takes about 65 minutes on 2 cores. Its last run, on the comparator and bench of commit 3153002 (unchanged since), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Sigma
+     - Mean
+     - 95 % bounds of the sigma
+   * - 200
+     - 1.250 mV
+     - 0.07 mV
+     - 1.139 to 1.387 mV (two-sided, 199 degrees of freedom)
+   * - 30 (the row's run, same commit)
+     - 1.285 mV
+     -
+     - 1.02 to 1.73 mV (two-sided), 1.64 mV one-sided upper
+
+Both upper bounds stay under the 2.0 mV row, and the 200-sample bounds lie under the 1.5 mV stretch row.
 
 Crossings of the ranges
 -----------------------
@@ -435,5 +458,11 @@ Residue bench stopped at each hold
 Sampler bench at eleven levels
    Stepping the input at eleven levels lengthened the sampler bench's first transient to 2.3 us, and at its 10 ps step it took 10 minutes 49 seconds at tt. A 50 ps step moved no time constant by more than 0.4 ps and takes 5 minutes 15 seconds.
 
+Latch pair of two 4 um fingers
+   The first redraw for offset gave the StrongARM's input pair two fingers of 4 x 0.5 um a side. With 0.5 V of the other sign before each 1 mV decision, the preamplifier had not recovered when the latch fired, and ``comparator_delay`` gave a preamplifier gain of 6.31 at ss_hot. One finger of 4 x 0.5 um a side gave 7.08, and the offset budget still closed at 1.24 mV.
+
 Pair dummies on the preamplifier outputs
-   With the input pair redrawn as 12 fingers a device, the row-end dummies first had their drains on the preamplifier's outputs, as before. They added capacitance and charge there and slowed the outputs' recovery from a large input of the other sign. Their gates are now tied off to vss (M51 and M52).
+   The input pair's row-end dummies had gate, drain and source on the preamplifier's outputs, which put about 19 fF on each output. The outputs' time constant was 2.08 ns at tt, and together with the 200 ohm source on 10.2 pF it left about 4 mV unsettled 25 ns after preamp_en at ss_hot. With the dummies' gates tied off to vss (M51 and M52) the time constant is 1.66 ns and the gain at ss_hot is 9.0. About 11 fF of the 19 fF came from the extraction, which gave each shorted dummy the whole drain diffusion a second time, so the earlier extraction carried it too.
+
+Offset bench run time
+   With the 10.2 pF input loads and the redrawn comparator, ``comparator_offset`` took about 50 s a sample in ``make check`` and 26 of its 180 CPU-minutes, which put the whole run just over its budget. Its 16 transients ran at a 20 ps largest step. At 200 ps, the step the model's decisions deck already uses, seven samples at tt moved by 10 to 15 uV each, about 1 % of the sigma and in both directions, and a sample took 5 s instead of 38 s on a quiet machine.

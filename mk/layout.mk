@@ -11,7 +11,7 @@ BUILD_TARGETS += $(LAYOUT_DIR)/comparator.gds
 
 # The script writes the GDS as its last step, so a script that stops early
 # leaves none.
-$(LAYOUT_DIR)/comparator.gds: layout/comparator.tcl mk/layout.mk
+$(LAYOUT_DIR)/comparator.gds: layout/comparator.tcl layout/primitives.tcl mk/layout.mk
 	rm -f $@
 	mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/comparator.tcl \

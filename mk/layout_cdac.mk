@@ -6,7 +6,7 @@ BUILD_TARGETS += $(LAYOUT_DIR)/cdac.gds
 
 # Run like the comparator's (mk/layout.mk): the script writes the GDS as its
 # last step, so a script that stops early leaves none.
-$(LAYOUT_DIR)/cdac.gds: layout/cdac.tcl mk/layout_cdac.mk
+$(LAYOUT_DIR)/cdac.gds: layout/cdac.tcl layout/primitives.tcl mk/layout_cdac.mk
 	rm -f $@
 	mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/cdac.tcl \

@@ -191,7 +191,7 @@ A fourth reading took the measurements of the landed converter and the plan's ne
    * - 24
      - The offset sigma of 1.57 mV came from 30 samples, whose one-sided 95 % upper bound is 1.28 times the estimate, so the run could not exclude 2.0 mV for a block that ships untrimmed. The budget took the kit's geometry factor for the whole pair (1.07), while an extracted device is one instance a finger (1.37 for 2 x 0.36 um).
      - serious
-     - The pair keeps its gate area as 12 fingers of 4 x 0.5 um a device (24 um2), whose geometry factor is 1.18 against 1.37. The StrongARM's input pair is one 4 x 0.5 um finger a side, and its cross-coupled nfets go from 2/0.15 to 2/0.5 (factor 1.29 against 1.83). ``make comparator-sizing`` prints the budget with each drawn finger's factor: 1.24 mV, of which the pair takes 1.15 mV, the latch's input pair 0.40 mV and its cross-coupled pair 0.20 mV. The stretch row was met at the first attempt.
+     - The pair keeps its gate area as 12 fingers of 4 x 0.5 um a device (24 um2), whose geometry factor is 1.18 against 1.37. The StrongARM's input pair is one 4 x 0.5 um finger a side, and its cross-coupled nfets go from 2/0.15 to 2/0.5 (factor 1.29 against 1.83). ``make comparator-sizing`` prints the budget with each drawn finger's factor: 1.24 mV, of which the pair takes 1.15 mV, the latch's input pair 0.40 mV and its cross-coupled pair 0.20 mV. The stretch row was met at the first attempt, at 1.28 mV in the CI run of commit 679f9fe (one-sided 95 % upper bound 1.64 mV).
      - ``comparator_offset`` (30 samples at tt, rows ``offset_sigma`` and ``offset_sigma_stretch``), and ``make offset-200``, whose 200 samples are recorded under Offset with 200 samples below.
    * - 25
      - The sampler's track time-constant spread was measured at 0.4, 0.9 and 1.4 V only, which misses the peak of the transmission gate's resistance between 1.0 and 1.1 V (at ss_cold 198 ohm at 1.0 V against 102 ohm at 0.9 V).
@@ -206,7 +206,7 @@ A fourth reading took the measurements of the landed converter and the plan's ne
    * - 27
      - The array's weights and the top plate's parasitics rested on estimates (72 fF of top-plate wiring, 0.8 fF a unit on each bottom plate), which is not enough for a hard block.
      - serious
-     - The array is drawn (``layout/cdac.tcl``) and every converter bench simulates both sides from its extraction. The extraction puts 21.5 fF from the top plate to vss.
+     - The array is drawn (``layout/cdac.tcl``) and every converter bench simulates both sides from its extraction. The extraction puts 21.5 fF from the top plate to vss, against the 72 fF estimate, and the end-point gain error fell from 2.8 to 4.5 % to 2.1 to 3.3 % (CI run of commit 679f9fe).
      - The array's own configuration (``signoff/cdac.toml``: DRC, LVS, extraction, row ``array_dnl``), and ``convert``, ``residue``, ``carries``, ``sampler``, ``dac_settling``, ``model`` and ``agreement`` on the extraction.
    * - 28
      - More gate area in the input pair would lower the offset, but 1.5 times the area adds about 0.6 % of gain error against the 0.3 % left under the gain-error row at ff_hot.
@@ -231,7 +231,7 @@ A fourth reading took the measurements of the landed converter and the plan's ne
    * - 32
      - The residue was read with the drivers at each level's ideal code, which ignores the 3.5 % gain error, so the plates sat up to 31 mV (16 LSB) off balance at +-0.95 V and the model's residue term moved by 0.37 LSB once they were balanced.
      - moderate
-     - Both benches pick each level's code from a first pass. ``residue`` reads every level's plates once held, before the preamplifier starts, and at the ideal code, fits the array's scale against the ideal DAC, and runs a second transient with each level at the ideal code of its held difference over that scale. The model's front end stops 25 ns after each hold and picks the code by a successive approximation over the weights measured earlier in the same run. The DAC's levels lie 2 LSB apart, so 1 LSB from balance is the best that any code reaches. The plates sat 0.76 LSB from balance at tt and 1.29 LSB at ff_hot in ``residue`` (``signoff sim`` on the extracted arrays), and 0.67 LSB in the model's front end at tt (schematic array).
+     - Both benches pick each level's code from a first pass. ``residue`` reads every level's plates once held, before the preamplifier starts, and at the ideal code, fits the array's scale against the ideal DAC, and runs a second transient with each level at the ideal code of its held difference over that scale. The model's front end stops 25 ns after each hold and picks the code by a successive approximation over the weights measured earlier in the same run. The DAC's levels lie 2 LSB apart, so 1 LSB from balance is the best that any code reaches. In the CI run of commit 679f9fe the plates sat 0.90 to 1.05 LSB from balance in ``residue`` (ss_hot worst) and 0.80 to 0.96 LSB in the model's front end, on the extracted arrays. The agreement row read 0 LSB at every corner in the same run, against 1, 1, 0 and 1 LSB before.
      - ``residue`` at every corner (row ``residue_linearity``), and ``agreement`` at every corner (row ``model_agreement``).
    * - 33
      - ``make`` with no target built only the sampler's netlist, because the first rule of the included files became the default goal.
@@ -366,7 +366,7 @@ Sampler charge injection bows the transfer curve
    The first sampler used a 200 um pfet_01v8_lvt, sized for a track time constant spread under 0.6 ns at ss_cold. ``convert`` at tt gave 2.07 LSB of DC error, an S-shaped bow, and the pfet was cut to 50 um, which left 0.50 LSB in ``convert`` and a spread of 1.44 ns at ss_cold. The ``residue`` bench then put the bow at 0.55 LSB at tt and 0.83 LSB at ff_hot, against its 0.3 LSB row. Runs of the residue bench at tt with the sampler changed one item at a time located the cause. With an ideal switch in its place the bow fell to 0.05 LSB, so the sampler made all of it. Removing the switches' junctions changed nothing, and neither did slower gate edges (0.60 LSB), half-size dummies clocked in antiphase (0.63 LSB) or the same dummies with the nfet's dummy clocked after the nfet opened (0.55 LSB). The pfet opened one inverter delay before the nfet, and its channel charge then ran back to the input through the nfet by an amount that depended on how well the nfet conducted at that input. With the pfet's gate taken through two more inverters, so that the nfet opens first, the same sampler read 0.35 LSB at tt and 0.22 LSB at ff_hot. The pfet's gate area sets most of what is left, so the pfet went to 40 um and the nfet to 60 um, and with the array unit at 3 um both scaled to 56 and 85 um.
 
 Track time-constant spread out of reach
-   The spread of the sampler's track time constant over 0.4 to 1.4 V is held to 0.6 ns at every corner, and it is worst at the slow corners, where at 1.71 V and an input of 0.9 V both switches sit near threshold. Three attempts were recorded, each from the ``sampler`` bench's time-constant part at ss_cold (schematic, 2.5 um unit). A 200 um pfet_01v8_lvt with the nfet opening first gave 0.57 ns, but a residue bow of 2.2 LSB at tt and a gain error of 9.3 % at ff_hot in the ``residue`` bench. A pfet_01v8 at L 0.15 in place of the LVT device (50 um, and 200 um with an 80 um nfet) bowed the residue by only 0.08 LSB, but it barely conducts at 0.9 V and 1.71 V, so the spread grew to 2.6 ns and 1.29 ns, the latter with a gain error of 5.0 % at tt. A wider nfet (40 um LVT pfet with an 80 um nfet) gave 1.30 ns with 0.23 LSB of bow and 4.7 % of gain error at ff_hot. The spread, the bow and the gain error pull against each other through the switches' size. The landed sampler (56 um LVT pfet, 85 um nfet, 3 um unit) spreads by 0.82 to 1.36 ns over the four corners, ss_hot worst, and the row stays listed with that best figure.
+   The spread of the sampler's track time constant over 0.4 to 1.4 V is held to 0.6 ns at every corner, and it is worst at the slow corners, where at 1.71 V and an input of 0.9 V both switches sit near threshold. Three attempts were recorded, each from the ``sampler`` bench's time-constant part at ss_cold (schematic, 2.5 um unit). A 200 um pfet_01v8_lvt with the nfet opening first gave 0.57 ns, but a residue bow of 2.2 LSB at tt and a gain error of 9.3 % at ff_hot in the ``residue`` bench. A pfet_01v8 at L 0.15 in place of the LVT device (50 um, and 200 um with an 80 um nfet) bowed the residue by only 0.08 LSB, but it barely conducts at 0.9 V and 1.71 V, so the spread grew to 2.6 ns and 1.29 ns, the latter with a gain error of 5.0 % at tt. A wider nfet (40 um LVT pfet with an 80 um nfet) gave 1.30 ns with 0.23 LSB of bow and 4.7 % of gain error at ff_hot. The spread, the bow and the gain error pull against each other through the switches' size. The landed sampler (56 um LVT pfet, 85 um nfet, 3 um unit) spread by 0.82 to 1.36 ns over the four corners, ss_hot worst. All of these figures, the three attempts included, were measured at 0.4, 0.9 and 1.4 V only, which misses the peak of the switches' resistance. The bench now measures at every 0.1 V from 0.4 to 1.4 V, and in the CI run of commit 679f9fe the same sampler on the extracted array spread by 0.87 to 2.54 ns, worst at ss_cold with its peak at 1.0 V (2.10 ns at ss_hot, peak at 1.1 V). The row stays listed with that figure, and the sampler's redesign is left to the step that draws it.
 
 Time constants from a cut deck
    Early sampler variants were run from a copy of the signed-off deck with its second transient cut off, to save time. That also cut the corner's parameter lines, which sign-off places after ``.endc``, so those runs were at 1.8 V and not 1.71 V, and the spread at ss_cold read 0.93 ns where the whole deck gave 1.44 ns. Copies now keep everything after ``.endc``.

@@ -17,51 +17,55 @@ The input is sampled on the top plates of two binary arrays of 512 MIM units of 
 
 ## Results
 
-Every figure below comes from the last CI run, `.ci/run` on a clean clone of commit e414dcf, whose `make check` ran `signoff run` on `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator and both capacitor arrays are simulated on their extracted layouts (capacitance only) wherever they appear, in the whole converter and in the model's block runs too. The sampler and the drivers are schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run.
+Every figure below comes from the last CI run, `.ci/run` on a clean clone of commit 679f9fe, whose `make check` ran `signoff run` on `signoff/cdac.toml`, `signoff/comparator.toml` and `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator and both capacitor arrays are simulated on their extracted layouts (capacitance only) wherever they appear, in the whole converter and in the model's block runs too. The sampler and the drivers are schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.57 mV, stretch missed | tt, 30 fixed-seed mismatch samples | extracted layout |
-| Decision time at 1 mV overdrive | at most 10 ns | 1.18 ns | ss_hot | extracted layout |
-| Comparator input noise (estimate) | at most 0.4 mV rms | 0.25 mV | ff_hot | extracted layout, .noise of the preamplifier plus a latch estimate |
-| DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.40 LSB | tt | whole converter, extracted comparator |
-| DC error of eight inputs after an end-point fit | at most 2 LSB | 0.40 LSB | tt (0.23 to 0.37 LSB at the others) | whole converter, extracted comparator |
-| End-point gain error | reported | 2.8 to 4.5 % | ss_cold to ff_hot | whole converter, extracted comparator |
-| Power from the supply and references at 1 MS/s | at most 300 uW | 75.2 uW | tt | whole converter, extracted comparator |
-| SNDR of a -0.5 dBFS sine at 499.756 kHz | at least 56 dB (stretch 58 dB) | 59.61 dB, stretch met | ss_cold, 5 fixed-seed samples at each corner (59.61 to 60.90 dB over all 20) | model |
-| Model against transistor codes, eight levels | at most 1 LSB | 1 LSB | tt, ss_cold and ff_hot (0 at ss_hot) | model with its noise off, and the whole converter |
+| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.28 mV, stretch met | tt, 30 fixed-seed mismatch samples | extracted layout |
+| Decision time at 1 mV overdrive | at most 10 ns | 1.41 ns | ss_hot | extracted layout |
+| Comparator input noise (estimate) | at most 0.4 mV rms | 0.28 mV | ff_hot | extracted layout, .noise of the preamplifier plus a latch estimate |
+| DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.28 LSB | tt | whole converter, extracted comparator and arrays |
+| DC error of eight inputs after an end-point fit | at most 2 LSB | 0.28 LSB | tt (0.13 to 0.19 LSB at the others) | whole converter, extracted comparator and arrays |
+| End-point gain error | reported | 2.1 to 3.3 % | ss_cold to ff_hot | whole converter, extracted comparator and arrays |
+| Power from the supply and references at 1 MS/s | at most 300 uW | 76.2 uW | tt | whole converter, extracted comparator and arrays |
+| SNDR of a -0.5 dBFS sine at 499.756 kHz | at least 56 dB (stretch 58 dB) | 58.78 dB, stretch met | ss_cold, 5 fixed-seed samples at each corner (58.78 to 60.48 dB over all 20) | model |
+| Model against transistor codes, eight levels | at most 1 LSB | 0 LSB | every corner | model with its noise off, and the whole converter |
 | Logic bench | no failure | 0 failures in 220 conversions | no corner | RTL in Icarus, inside the model with ideal parameters |
 | Unknown outputs after reset | none | 0 | no corner | RTL in Icarus |
 | Setup and hold slack, slow and fast | at least 0 ns | 0.309 ns setup (slow), 0.187 ns hold (fast) | the flow's slow and fast Liberty corners | the routed logic |
 | Detailed-route violations | none | 0 | | the routed logic |
-| Comparator area | reported | 3225 um2 | | drawn layout, bounding box |
+| Comparator area | reported | 3531 um2 (47.0 x 75.1 um) | | drawn layout, bounding box |
+| Capacitor array area, one side | reported | 13,836 um2 (81.1 x 170.5 um) | | drawn layout, bounding box |
 
-The converter takes 75.2 uW on its transistors at tt (supply and reference inputs, the `convert` bench) and the logic 65.7 uW by the OpenROAD flow's estimate at its fast Liberty corner (46.6 uW at the slow one), 140.9 uW in all against the 300 uW row.
+The converter takes 76.2 uW on its transistors at tt (supply and reference inputs, the `convert` bench) and the logic 65.7 uW by the OpenROAD flow's estimate at its fast Liberty corner (46.6 uW at the slow one), 141.9 uW in all against the 300 uW row.
 
-The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. The only row that is missed, the track time-constant spread, is listed with its reason in `signoff/pending`, so `make check` ends `SIGNOFF OPEN`.
+The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. The only row that is missed, the track time-constant spread, is listed with its reason in `signoff/pending`, so `make check` ends `SIGNOFF OPEN` on the converter's configuration and `SIGNOFF PASS` on the array's and the comparator's.
 
 Rows and figures of our own, from the same run:
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Settled residue less the ideal one, deviation from its end-point line over eleven levels | at most 0.3 LSB | 0.24 LSB | tt (0.06 to 0.18 LSB at the others) |
-| End-point gain error, so that full scale stays above the -0.5 dBFS sine | at most 5 % | 4.50 % | ff_hot |
-| Preamplifier gain | at least 7 | 8.0 to 11.1 | ff_hot to ss_cold |
-| Missing codes at the carries into 256, 512 and 768 | none | none | every corner |
-| Largest distance of a carry's edge from the end-point line | at most 2 LSB | 0.56 LSB | ss_hot |
-| 256-unit step, distance from its final value 28 ns after release | at most 0.25 LSB | 0.001 LSB | ss_cold |
-| Held top plate, change between cycles 6 and 15 with a moving input | at most 0.1 LSB | 0.003 LSB | ss_hot |
-| Sampler track time-constant spread over 0.4 to 1.4 V | at most 0.6 ns | 1.36 ns, missed at every corner (listed) | ss_hot |
-| Model SNDR at tt with no mismatch sample (the array fault's row) | at least 56 dB | 60.28 dB | tt |
-| Sampler tracking of a near-Nyquist sine after offset, gain and delay | reported | 0.37 to 1.96 LSB | ss_cold |
-| Model SFDR, no mismatch sample | reported | 64.7 to 73.1 dB | ss_cold |
-| Codes between the model sine's end codes and 0 or 1023, no mismatch sample | reported | 7 to 15 | ff_hot |
-| Top-plate common mode at the comparator's decisions | reported | 0.890 to 0.894 V | all corners |
-| Convert bench, analysis time a corner on one thread | reported | 641 to 688 s | ss_cold |
-| Carries bench, wall time a corner on one thread | reported | 388 to 444 s | tt |
-| Model bench, wall time a run on one thread | reported | 59 to 70 s | ss_hot |
+| Figure | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Array step at a carry, largest over bits 1 to 8 | at most 0.5 LSB | 0.016 LSB | ff_hot (0.011 to 0.013 LSB at the others) | extracted array, in its own configuration |
+| Top plate's capacitance to nodes that do not switch | reported | 21.5 fF | every corner | extracted array |
+| Settled residue less the ideal one, deviation from its end-point line over eleven levels | at most 0.3 LSB | 0.24 LSB | tt (0.08 to 0.19 LSB at the others) | front end, extracted comparator and arrays |
+| Plates' distance from balance when the residue is read | reported | 0.90 to 1.05 LSB | ss_hot | front end, extracted comparator and arrays |
+| End-point gain error, so that full scale stays above the -0.5 dBFS sine | at most 4.8 % | 3.33 % | ff_hot | whole converter |
+| Preamplifier gain | at least 7 | 7.99 to 10.53 | ff_hot to ss_cold | extracted comparator |
+| Missing codes at the carries into 256, 512 and 768 | none | none | every corner | whole converter |
+| Largest distance of a carry's edge from the end-point line | at most 2 LSB | 0.31 LSB | tt, ss_hot and ff_hot | whole converter |
+| 256-unit step, distance from its final value 28 ns after release | at most 0.25 LSB | 0.006 LSB | ss_cold | schematic drivers, extracted array |
+| Held top plate, change between cycles 6 and 15 with a moving input | at most 0.1 LSB | 0.003 LSB | ff_hot | schematic sampler, extracted array |
+| Sampler track time-constant spread over eleven levels from 0.4 to 1.4 V | at most 0.6 ns | 2.54 ns, missed at every corner (listed) | ss_cold (0.87 to 2.10 ns at the others) | schematic sampler, extracted array |
+| Model SNDR at tt with no mismatch sample (the array fault's row) | at least 56 dB | 59.85 dB | tt | model |
+| Sampler tracking of a near-Nyquist sine after offset, gain and delay | reported | 0.37 to 2.06 LSB | ss_cold | schematic sampler, extracted array |
+| Model SFDR, no mismatch sample | reported | 63.0 to 71.7 dB | ss_cold | model |
+| Codes between the model sine's end codes and 0 or 1023, no mismatch sample | reported | 12 to 18 | ff_hot | model |
+| Top-plate common mode at the comparator's decisions | reported | 0.892 to 0.895 V | all corners | whole converter |
+| Convert bench, analysis time a corner on one thread | reported | 660 to 730 s | ss_cold | |
+| Carries bench, wall time a corner on one thread | reported | 348 to 399 s | ss_cold | |
+| Model bench, wall time a run on one thread | reported | 56 to 67 s | ff_hot | |
 
-The track time-constant spread is out of reach with CMOS transmission gates at 1.71 V. Both switches sit near threshold in the middle of the range, and switches wide enough to meet 0.6 ns bow the residue and raise the gain error past their rows (see the design review for the three attempts).
+The track time-constant spread is out of reach with CMOS transmission gates at 1.71 V. Both switches sit near threshold in the middle of the range, the spread peaks at 1.0 to 1.1 V at the slow corners, and switches wide enough to meet 0.6 ns bow the residue and raise the gain error past their rows (see the design review for the three attempts, which were measured at three levels only). The model's time constants come from the same eleven levels, so its SNDR and SFDR carry the effect.
 
 ### Front end
 
@@ -71,14 +75,14 @@ The sampler's nfet opens two inverter delays after sample falls and its pfet thr
 
 ### Major carries
 
-The eight DC inputs lie far from the major carries, so the carries bench (`benches/carries.py` around `benches/carries.sp`) converts next to them on the same top level as convert. It runs one ngspice session, whose transient stops after every code so that the script can pick the next input. Two conversions at the middles of codes 128 and 896 place the end-point line. For each of codes 256, 512 and 768 we then bisect the input over 3 LSB either side of the line's edge into the code, and every conversion tells whether the code is below, at or above it. The search ends when both edges of the code lie in brackets of 0.375 LSB, and the middle of each bracket is taken as the edge. A code that is still not seen when the bracket has closed below 0.1 LSB counts as missing. A healthy edge can lie close to 1 LSB from the line, because the end points are quantized and the transfer bows, hence the window of 3 LSB. The bench takes 21 conversions a corner, within 0.19 LSB of the true edges.
+The eight DC inputs lie far from the major carries, so the carries bench (`benches/carries.py` around `benches/carries.sp`) converts next to them on the same top level as convert. It runs one ngspice session, whose transient stops after every code so that the script can pick the next input. Two conversions at the middles of codes 128 and 896 place the end-point line. For each of codes 256, 512 and 768 we then bisect the input over 3 LSB either side of the line's edge into the code, and every conversion tells whether the code is below, at or above it. The search ends when both edges of the code lie in brackets of 0.375 LSB, and the middle of each bracket is taken as the edge. A code that is still not seen when the bracket has closed below 0.1 LSB counts as missing. A healthy edge can lie close to 1 LSB from the line, because the end points are quantized and the transfer bows, hence the window of 3 LSB. The bench took 19 conversions a corner in the last CI run, and each edge is placed within 0.19 LSB.
 
 | Corner | Missing codes | Largest edge distance from the line | Conversions | Wall time |
 |---|---|---|---|---|
-| tt | 0 | 0.19 LSB | 21 | 603 s |
-| ss_cold | 0 | 0.19 LSB | 21 | 610 s |
-| ss_hot | 0 | 0.56 LSB (code 768) | 21 | 565 s |
-| ff_hot | 0 | 0.19 LSB | 21 | 555 s |
+| tt | 0 | 0.31 LSB | 19 | 373 s |
+| ss_cold | 0 | 0.19 LSB | 19 | 399 s |
+| ss_hot | 0 | 0.31 LSB | 19 | 348 s |
+| ff_hot | 0 | 0.31 LSB | 19 | 373 s |
 
 ### Model
 
@@ -143,7 +147,7 @@ The logic bench (`benches/logic_bench.sv`, run by `benches/logic_bench.sh` or `m
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | one supply for the analog blocks and the logic |
-| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V, about 10.4 pF sampled load on each |
+| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V, about 11.0 pF sampled load on each (the model's block run at tt) |
 | vrefp, vcm, vrefn | input | 1.4, 0.9, 0.4 V | DAC references |
 | ibias | input | 10 uA | current into the pin, taken by an NMOS diode |
 | clk | input | 16 MHz | 50% duty cycle |
@@ -162,10 +166,10 @@ The logic bench (`benches/logic_bench.sv`, run by `benches/logic_bench.sh` or `m
 | model | the converter's real-number model and its spectrum testbench |
 | flow | the OpenROAD flow's settings, constraints and script, and the reader of its reports |
 | benches | ngspice decks, the post scripts of convert and residue, the carries, model and agreement benches with their block runs and spectrum, and the logic's reset and self-checking benches |
-| tools/gmid | gm/Id table package in Tcl, its sweep, the check of the tables against the sweep data and the comparator sizing script |
-| signoff | the configuration, the locked limits and the pending list |
+| tools | gm/Id table package in Tcl, its sweep, the check of the tables against the sweep data and the comparator sizing script (tools/gmid), and the offset sigma's bounds (sigma_bounds.py) |
+| signoff | the configurations of the converter, the comparator and the array, the locked limits and the pending list |
 | tests | unit tests, with their inputs in tests/cases |
-| doc | datasheet with its curves and the script that draws them, design review, layout picture |
+| doc | datasheet with its curves and the script that draws them, design review, layout pictures |
 
 ## Building and testing
 
@@ -178,6 +182,8 @@ make check      # the test command: unit tests, then signoff run on each configu
 make datasheet  # the datasheet's curves and results table from build/signoff/jurvane after make check
 ```
 
-`make check` is what CI runs (`.ci/run`). On a clean clone of commit e414dcf with HOME unset, `.ci/run` took 26 minutes 19 seconds on 8 cores (178 CPU-minutes), most of it the four convert runs (641 to 688 s each on one thread), the four carries runs, the four agreement runs (about 260 s each) and the 24 model runs (59 to 78 s each) side by side. It ended `SIGNOFF PASS` on the comparator's configuration and `SIGNOFF OPEN` on the converter's, where every planted fault was caught. A 2-core machine should take two to three times as long. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
+`make check` is what CI runs (`.ci/run`). On a clean clone of commit 679f9fe with HOME unset, `.ci/run` took 24 minutes 28 seconds on 8 cores and 158.5 CPU-minutes (157.1 user, 1.4 system), most of it the four convert runs (660 to 730 s each on one thread), the 24 model runs, the 30 offset samples, the four carries runs, the four agreement runs and the four sampler runs side by side. It ended `SIGNOFF PASS` on the array's and the comparator's configurations and `SIGNOFF OPEN` on the converter's, where every planted fault was caught. A 2-core machine should take about 80 to 90 minutes. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
+
+`make offset-200` runs 200 fixed-seed samples of `comparator_offset` at tt on the extracted comparator (about 65 minutes on 2 cores) and prints the sigma with its 95 % bounds. Its last figures are in the design review. `make cdac-picture` and `make comparator-picture` redraw the layout pictures.
 
 `make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables, with the rule behind each choice. It exits 1 while a target is missed on the tables, as the headroom and mirror-ratio targets are now (see Design review, section Design failures met on the way).

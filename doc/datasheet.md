@@ -18,7 +18,7 @@ Jurvane is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130. It digiti
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | one supply for the analog blocks and the logic |
-| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V; each input samples about 10.4 pF (the array side, the sampler and the comparator's input) |
+| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V; each input samples about 11.0 pF (the array side with its extracted wiring, the sampler and the comparator's input; 11.02 pF held at tt in the model's block run of the last CI run) |
 | vrefp, vcm, vrefn | input | 1.4, 0.9, 0.4 V | DAC references |
 | ibias | input | 10 µA | current into the pin, taken by an NMOS diode |
 | clk | input | 16 MHz | 50 % duty cycle |
@@ -59,27 +59,27 @@ Every figure below comes from the sign-off corners: tt (1.8 V, 27 C), ss_cold (1
 
 ## Results
 
-The table below is the last CI run, `.ci/run` on a clean clone of commit e414dcf, which ran `signoff run signoff/jurvane.toml` at the four corners (`make check`). `doc/datasheet.py` wrote it and the curves from that run's folder. A row with samples gives the range over its five fixed-seed mismatch samples. The offset sigma is taken over 30 samples at tt. The logic's rows have no process corner, so they stand in the tt column. The source says what was simulated. "Extracted comparator" is the comparator's drawn layout with its capacitance extracted. "Transistors" is the whole converter or front end with the sampler, the drivers and the arrays as schematics with estimated wire loads and the extracted comparator. "Model" is the real-number model, whose parameters come from block simulations of those same netlists at the same corner and sample.
+The table below is the last CI run, `.ci/run` on a clean clone of commit 679f9fe, which ran `signoff run signoff/jurvane.toml` at the four corners (`make check`). `doc/datasheet.py` wrote it and the curves from that run's folder. A row with samples gives the range over its five fixed-seed mismatch samples. The offset sigma is taken over 30 samples at tt. The logic's rows have no process corner, so they stand in the tt column. The source says what was simulated. "Extracted comparator" is the comparator's drawn layout with its capacitance extracted. "Transistors" is the whole converter or front end with the extracted comparator and capacitor arrays, and the sampler and the drivers as schematics with estimated wire loads. "Model" is the real-number model, whose parameters come from block simulations of those same netlists at the same corner and sample. The array's own row, array_dnl (at most 0.5 LSB), is held in the array's configuration and read 0.011 to 0.016 LSB on its extraction in the same run.
 
-sampler_tau_spread is the one row missed. It is out of reach with CMOS transmission gates at 1.71 V, and the model's SNDR carries its effect (the third harmonic sets the SFDR at ss_cold). The stretch offset sigma of 1.5 mV is missed by 0.07 mV.
+sampler_tau_spread is the one row missed. It is measured at every 0.1 V from 0.4 to 1.4 V, peaks near 1.0 V at the slow corners and is out of reach with CMOS transmission gates at 1.71 V. The model's SNDR carries its effect (the third harmonic sets the SFDR at ss_cold). The stretch offset sigma of 1.5 mV is met, and a 200-sample run of the same comparator outside CI gave 1.25 mV with 95 % bounds of 1.14 to 1.39 mV.
 
-The usable input range is the full scale after the end-point gain error, 1/(1 + g) of ±1.0 V differential. The -0.5 dBFS sine's peak is 0.944 V, and the model's sine kept 7 codes or more from either end at every corner (model_code_margin rows).
+The usable input range is the full scale after the end-point gain error, 1/(1 + g) of ±1.0 V differential. The -0.5 dBFS sine's peak is 0.944 V, and the model's sine kept 12 codes or more from either end at every corner (model_code_margin rows).
 
 <!-- results: written by doc/datasheet.py, do not edit by hand -->
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| offset_sigma | at most 2 | mV | 1.567 |  |  |  | extracted comparator |
-| offset_sigma_stretch | stretch, at most 1.5 | mV | 1.567 |  |  |  | extracted comparator |
-| decision_time | at most 10 | ns | 0.8383 | 1.137 | 1.185 | 0.6867 | extracted comparator |
-| input_noise | at most 0.4 | mV | 0.1701 | 0.1345 | 0.1777 | 0.2489 | extracted comparator, estimate |
-| dc_error_typical | at most 1 | LSB | 0.4004 |  |  |  | transistors, extracted comparator |
-| dc_error | at most 2 | LSB | 0.4004 | 0.2256 | 0.3685 | 0.2731 | transistors, extracted comparator |
-| gain_error | reported | % | 3.534 | 2.801 | 2.958 | 4.503 | transistors, extracted comparator |
-| power | at most 300 | uW | 75.2 |  |  |  | transistors, extracted comparator |
-| sndr | at least 56 | dB | 60.36 to 60.44 | 59.61 to 59.84 | 60.55 to 60.64 | 60.57 to 60.9 | model, from block runs with the extracted comparator |
-| sndr_stretch | stretch, at least 58 | dB | 60.36 to 60.44 | 59.61 to 59.84 | 60.55 to 60.64 | 60.57 to 60.9 | model, from block runs with the extracted comparator |
-| model_agreement | at most 1 | LSB | 1 | 1 | 0 | 1 | model against transistors |
+| offset_sigma | at most 2 | mV | 1.283 |  |  |  | extracted comparator |
+| offset_sigma_stretch | stretch, at most 1.5 | mV | 1.283 |  |  |  | extracted comparator |
+| decision_time | at most 10 | ns | 1.023 | 1.368 | 1.405 | 0.881 | extracted comparator |
+| input_noise | at most 0.4 | mV | 0.1925 | 0.1544 | 0.2025 | 0.2757 | extracted comparator, estimate |
+| dc_error_typical | at most 1 | LSB | 0.2772 |  |  |  | transistors, extracted comparator and arrays |
+| dc_error | at most 2 | LSB | 0.2772 | 0.1281 | 0.1855 | 0.1566 | transistors, extracted comparator and arrays |
+| gain_error | reported | % | 2.618 | 2.094 | 2.225 | 3.325 | transistors, extracted comparator and arrays |
+| power | at most 300 | uW | 76.21 |  |  |  | transistors, extracted comparator and arrays |
+| sndr | at least 56 | dB | 59.82 to 59.96 | 58.78 to 58.92 | 60.25 to 60.48 | 60.39 to 60.47 | model, from block runs with the extracted comparator and arrays |
+| sndr_stretch | stretch, at least 58 | dB | 59.82 to 59.96 | 58.78 to 58.92 | 60.25 to 60.48 | 60.39 to 60.47 | model, from block runs with the extracted comparator and arrays |
+| model_agreement | at most 1 | LSB | 0 | 0 | 0 | 0 | model against transistors |
 | logic_bench | at most 0 |  | 0 |  |  |  | RTL and model in Icarus, no process corner |
 | logic_reset | at most 0 |  | 0 |  |  |  | RTL in Icarus, no process corner |
 | logic_setup_slow | at least 0 | ns | 0.3087 |  |  |  | OpenROAD flow, routed, its own slow and fast Liberty corners |
@@ -87,32 +87,32 @@ The usable input range is the full scale after the end-point gain error, 1/(1 + 
 | logic_setup_fast | at least 0 | ns | 1.573 |  |  |  | OpenROAD flow, routed, its own slow and fast Liberty corners |
 | logic_hold_fast | at least 0 | ns | 0.1872 |  |  |  | OpenROAD flow, routed, its own slow and fast Liberty corners |
 | logic_routing | at most 0 |  | 0 |  |  |  | OpenROAD flow, routed, its own slow and fast Liberty corners |
-| comparator_area | reported | um2 | 3225 |  |  |  | drawn layout, bounding box |
-| preamp_gain | at least 7 |  | 10.03 | 11.09 | 9.388 | 8.045 | extracted comparator |
-| msb_settling | at most 0.25 | LSB | 0 | 0.001075 | 5.12e-05 | 0 | schematic |
-| hold_drift | at most 0.1 | LSB | 0.00256 | 0.001024 | 0.003379 | 0.003174 | schematic |
-| sampler_tau_spread | at most 0.6 | ns | 0.9778 | 1.229 | 1.359 | 0.8153 | schematic |
-| residue_linearity | at most 0.3 | LSB | 0.2435 | 0.06193 | 0.1829 | 0.1441 | transistors, extracted comparator |
-| gain_error_limit | at most 5 | % | 3.534 | 2.801 | 2.958 | 4.503 | transistors, extracted comparator |
-| sampler_tracking | reported | LSB | 0.8439 | 1.958 | 1.508 | 0.3745 | schematic |
-| top_plate_cm_low | reported | V | 0.8914 | 0.893 | 0.8936 | 0.8902 | transistors, extracted comparator |
-| top_plate_cm_high | reported | V | 0.8931 | 0.8941 | 0.8944 | 0.8918 | transistors, extracted comparator |
-| carry_missing_codes | at most 0 |  | 0 | 0 | 0 | 0 | transistors, extracted comparator |
-| carry_error | at most 2 | LSB | 0.1875 | 0.1875 | 0.5625 | 0.1875 | transistors, extracted comparator |
-| carries_run_time | reported | s | 443.9 | 422.5 | 387.6 | 410.4 | transistors, extracted comparator |
-| convert_run_time | reported | s | 641.1 | 688.1 | 652.2 | 645 | transistors, extracted comparator |
-| sndr_fault_check | at least 56 | dB | 60.28 |  |  |  | model, from block runs with the extracted comparator |
-| model_code_margin_low | reported | LSB | 11 | 15 | 14 | 7 | model, from block runs with the extracted comparator |
-| model_code_margin_high | reported | LSB | 11 | 15 | 14 | 7 | model, from block runs with the extracted comparator |
-| model_sfdr | reported | dB | 68.66 | 64.74 | 72.7 | 73.08 | model, from block runs with the extracted comparator |
-| model_run_time | reported | s | 59 | 65.2 | 70 | 58.7 | model, from block runs with the extracted comparator |
+| comparator_area | reported | um2 | 3531 |  |  |  | drawn layout, bounding box |
+| preamp_gain | at least 7 |  | 9.861 | 10.53 | 8.997 | 7.987 | extracted comparator |
+| msb_settling | at most 0.25 | LSB | 0 | 0.00599 | 0.0009728 | 0 | schematic drivers, extracted array |
+| hold_drift | at most 0.1 | LSB | 0.001229 | 0.002048 | 0.002355 | 0.003072 | schematic sampler, extracted array |
+| sampler_tau_spread | at most 0.6 | ns | 1.32 | 2.541 | 2.097 | 0.8689 | schematic sampler, extracted array |
+| residue_linearity | at most 0.3 | LSB | 0.2372 | 0.08799 | 0.1896 | 0.07531 | transistors, extracted comparator and arrays |
+| gain_error_limit | at most 4.8 | % | 2.618 | 2.094 | 2.225 | 3.325 | transistors, extracted comparator and arrays |
+| sampler_tracking | reported | LSB | 0.8495 | 2.055 | 1.578 | 0.3668 | schematic sampler, extracted array |
+| top_plate_cm_low | reported | V | 0.8925 | 0.8938 | 0.8943 | 0.8915 | transistors, extracted comparator and arrays |
+| top_plate_cm_high | reported | V | 0.894 | 0.8949 | 0.8951 | 0.893 | transistors, extracted comparator and arrays |
+| carry_missing_codes | at most 0 |  | 0 | 0 | 0 | 0 | transistors, extracted comparator and arrays |
+| carry_error | at most 2 | LSB | 0.3125 | 0.1875 | 0.3125 | 0.3125 | transistors, extracted comparator and arrays |
+| carries_run_time | reported | s | 373.1 | 399.1 | 347.7 | 373.4 | transistors, extracted comparator and arrays |
+| convert_run_time | reported | s | 659.5 | 729.5 | 677.1 | 690.6 | transistors, extracted comparator and arrays |
+| sndr_fault_check | at least 56 | dB | 59.85 |  |  |  | model, from block runs with the extracted comparator and arrays |
+| model_code_margin_low | reported | LSB | 15 | 18 | 17 | 12 | model, from block runs with the extracted comparator and arrays |
+| model_code_margin_high | reported | LSB | 15 | 18 | 17 | 12 | model, from block runs with the extracted comparator and arrays |
+| model_sfdr | reported | dB | 67.91 | 62.96 | 70.56 | 71.69 | model, from block runs with the extracted comparator and arrays |
+| model_run_time | reported | s | 60 | 62.3 | 55.7 | 66.8 | model, from block runs with the extracted comparator and arrays |
 
 | Corner | Gain error | Full scale, differential |
 |---|---|---|
-| tt | +3.53 % | ±0.966 V |
-| ss_cold | +2.80 % | ±0.973 V |
-| ss_hot | +2.96 % | ±0.971 V |
-| ff_hot | +4.50 % | ±0.957 V |
+| tt | +2.62 % | ±0.974 V |
+| ss_cold | +2.09 % | ±0.979 V |
+| ss_hot | +2.23 % | ±0.978 V |
+| ff_hot | +3.32 % | ±0.968 V |
 
 <!-- end of results -->
 
@@ -126,19 +126,21 @@ The usable input range is the full scale after the end-point gain error, 1/(1 + 
 
 ![Comparator layout](comparator_layout.png)
 
+![Capacitor array layout, one side](cdac_layout.png)
+
 ## Area and power
 
 | Block | Area | Source |
 |---|---|---|
-| Comparator | 3225 µm² | drawn layout, bounding box |
+| Comparator | 3531 µm² (47.0 x 75.1 µm) | drawn layout, bounding box |
 | SAR logic | 4504 µm² core, 2397 µm² in 249 cells | OpenROAD flow, routed |
-| Capacitor arrays | about 23,300 µm² (two arrays of about 108 x 108 µm) | estimate from the 3 µm unit and its spacing, not drawn |
+| Capacitor arrays | 27,672 µm², two sides of 81.1 x 170.5 µm (13,836 µm²) each | drawn layout, bounding box |
 | Samplers and drivers | not drawn | |
 
 | Power at 1 MS/s | Value | Source |
 |---|---|---|
-| Analog blocks, supply and reference inputs | 75.2 µW | transistors at tt, `convert` bench |
+| Analog blocks, supply and reference inputs | 76.2 µW | transistors at tt, `convert` bench |
 | SAR logic | 65.7 µW (46.6 µW at the slow corner) | OpenROAD flow's estimate at 16 MHz, fast corner, default activity |
-| Total | 140.9 µW, against the 300 µW limit | sum of the two |
+| Total | 141.9 µW, against the 300 µW limit | sum of the two |
 
 The logic's figure is the flow's estimate at its fast Liberty corner (ff, -40 C, 1.95 V), the larger of its two corners, with OpenSTA's default activity. The transistor figure is the average over 31 conversions from the supply and the three reference sources.

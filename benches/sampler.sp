@@ -98,8 +98,14 @@ else
   echo "tau in ns at 0.4 to 1.4 V: $&tau_ns"
 end
 
-* eight samples of the sine, each held through its conversion
-tran 100p 10.6u
+* Eight samples of the sine, each held through its conversion. This run needs
+* none of the staircase, so the input rests at 0.9 V and the sine and the
+* sampling start 1.6 us earlier than in the first run.
+let high = v(vdd)[0]
+alter @vlevel[pwl] = [ 0 0.9 1u 0.9 ]
+alter @vsine[sin] = [ 0 0.472 468.75k 1.1791667u ]
+alter @vsample[pulse] = [ $&high 0 1.3125u 100p 100p 687.4n 1u ]
+tran 100p 9u
 let half_vdd = v(vdd)[0] / 2
 let ideals = vector(8)
 let errors = vector(8)

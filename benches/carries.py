@@ -334,7 +334,7 @@ def main(arguments):
     print(f"carry_conversions = {session.count}")
     print(f"carry_missing_codes = {values['carry_missing_codes']}")
     print(f"carry_error_lsb = {values['carry_error_lsb']:.6g}")
-    print(f"run_time_s = {seconds:.1f}")
+    print(f"run_time_s = {seconds:.6g}")
     return 0
 
 

@@ -1,21 +1,4 @@
 # Capacitor array of one side (cell cdac), run by Magic in batch from the folder that gets cdac.gds
-#
-# 512 units of sky130_fd_pr__cap_mim_m3_1, 3 x 3 um, on a grid of 16 columns by
-# 32 rows, inside a ring of dummy units whose plates are both on vss. Column c
-# and row r of the inner grid pair with column 15 - c and row 31 - r, and every
-# pair belongs to one bit, so a linear gradient leaves each weight unchanged.
-# Bit 0 and the dummy unit on vcm take the two centre sites.
-#
-# Layers: capm is the top plate, contacted by via3 (mimcc) and joined on met4:
-# a strap down each column and one bar across the top row, leaving upwards
-# through the ring. Each bottom plate is met3, with a strip below its capm that
-# carries the via2 (clear of capm). A column of one bit joins its plates with
-# one wide met2 track beneath them. In the two middle columns, which hold bits
-# 5 to 0 and the dummy, each unit has a met2 tile of the same width beneath it,
-# and the tiles reach their nets' met1 lanes under them. Either way met2 covers
-# the gaps between units, so that the top plate sees its own units' bottom
-# nodes there, not other bits' lanes nor the substrate. Below the ring each
-# track and lane reaches a met1 bus per net, where the ports are.
 
 drc off
 load cdac -silent
@@ -38,9 +21,6 @@ set columns 16
 set rows 32
 set pitch_x 4.5
 set pitch_y 4.8
-set half_cap 1.5        ;# capm is 3 x 3 um
-set plate_side 0.14     ;# met3 beyond capm on the left, right and top (capm.3)
-set plate_tab 0.45      ;# met3 beyond capm at the bottom, where the via2 sits
 set via_drop 0.25       ;# via2 centre below capm: its cut stays 0.15 um clear of capm
 
 # Unrelated met3 stays 1.34 um from capm (Magic's capm.11): 1.36 across a
@@ -68,15 +48,7 @@ proc site_net {c r} {
 
 set nets {bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vcm}
 
-# One unit: capm, its via3 contact and met4, and the met3 bottom plate
-proc unit {x y} {
-    global half_cap plate_side plate_tab
-    rect m3 [expr {$x - $half_cap - $plate_side}] [expr {$y - $half_cap - $plate_tab}] \
-        [expr {$x + $half_cap + $plate_side}] [expr {$y + $half_cap + $plate_side}]
-    pad mimcap $x $y [expr {2 * $half_cap}]
-    pad m4 $x $y 2.61
-    pad mimcc $x $y 2.6
-}
+source [file join [file dirname [info script]] cdac_unit.tcl]
 
 # ---------------------------------------------------------------------------
 # Inner units
@@ -170,7 +142,6 @@ for {set c -1} {$c < $columns} {incr c} {
 # Top plate: a strap down each column, a bar across the top row, and the exit
 # up through the ring's middle gap
 
-set strap 1.0
 for {set c 0} {$c < $columns} {incr c} {
     path m4 $strap [site_x $c] [site_y 0] [site_x $c] [site_y [expr {$rows - 1}]]
 }

@@ -1,9 +1,4 @@
 # Picture of the capacitor array: klayout -zz -rd gds=IN.gds -rd png=OUT.png -r layout/cdac_png.py
-#
-# Drawn with layer styles of its own: the kit's are stippled, and at the
-# array's scale they hide one another. met2 tracks and tiles light orange, met1
-# lanes and buses green, met3 bottom plates as teal outlines, capm as grey
-# outlines, met4 (top plate, and the ring's ties) blue.
 
 import os
 import sys

@@ -40,6 +40,7 @@ STEP = 10e-3
 TAU_START = FRAME + 50e-9
 TAU_SPAN = 100e-9
 TAU_STEP_AT = 50e-9
+TAU_AREA_SPAN = 45e-9
 
 # Level frames: track, hold, then every capacitor set to the level's balanced
 # code. The run stops after the hold, and its control section picks the code
@@ -264,18 +265,20 @@ def measures(references, vdd):
             find(f"after_{side}{bit}", f"v(top_{side})", RELEASE[bit] + PERIOD - 1e-9)
     lines += code_picking(references, vdd)
 
-    # The time constant is where the step reaches 1 - 1/e of its final value
+    # The time constant is the area between the step and the response, as in
+    # the sampler bench, because that is the delay a slow input sees when the
+    # response has more than one pole.
     lines += ["", "let top_diff = v(top_p) - v(top_n)"]
     for index in range(len(TAU_LEVELS)):
-        step = tau_start(index) + TAU_STEP_AT
+        step = tau_start(index) + TAU_STEP_AT + 5e-12
         for side in "pn":
             name = f"{side}{index}"
             find(f"tau_level_{name}", f"v(top_{side})", tau_start(index) + TAU_SPAN - 1e-9)
             lines += [
                 f"meas tran start_{name} find v(top_{side}) at={step - 0.2e-9:.6e}",
-                f"let target_{name} = start_{name} + (1 - exp(-1))*(tau_level_{name} - start_{name})",
-                f"meas tran cross_{name} when v(top_{side})=$&target_{name} td={step:.6e} cross=1",
-                f"let tau_{name} = cross_{name} - {step + 5e-12:.6e}",
+                f"let gap_{name} = (tau_level_{name} - v(top_{side})) / (tau_level_{name} - start_{name})",
+                f"meas tran area_{name} integ gap_{name} from={step:.6e} to={step + TAU_AREA_SPAN:.6e}",
+                f"let tau_{name} = area_{name}",
                 f'echo "tau_{name} = $&tau_{name}"',
             ]
     for index in range(len(LEVELS)):

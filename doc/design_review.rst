@@ -444,7 +444,7 @@ Widening before inversion
    The logic bench first reported 2217 false failures on hold_cm, because ``10'(~released)`` widens the 9-bit vector before it inverts it and so sets bit 9. The expression is now ``{1'b0, ~released}``.
 
 Bottom lanes in the array's middle columns
-   The two middle columns of the array hold bits 5 to 0 and the dummy, six nets each. With a met2 lane for each net running the height of the column, every lane picked up about the same coupling to the top plate in the gaps between units, whatever its bit's unit count, and ``cdac_weights`` put the carry into bit 5 at -0.26 LSB. Each unit there now has a met2 tile of its own, which drops to a met1 lane underneath, so every unit of every bit sees about 1.25 fF of wiring. The worst carry is now 0.016 LSB at ff_hot.
+   The two middle columns of the array hold bits 5 to 0 and the dummy, six nets each. With a met2 lane for each net running the height of the column, every lane picked up about the same coupling to the top plate in the gaps between units, whatever its bit's unit count, and ``cdac_weights`` put the carry into bit 5 at -0.26 LSB. Each unit there now has a met2 tile of its own, which drops to a met1 lane underneath, so every unit of every bit sees the same wiring. That extraction gave each unit about 1.25 fF between its plates, and most of it was the false coupling through capm that case 37 removed. The worst carry is now 0.016 LSB at ff_hot.
 
 Substrate node under the array
    The first drawn array had no substrate contact, and Magic's extraction gave a substrate node of its own with 40 fF to the top plate. A substrate tap under the top row of the ring now ties it to vss, and the top plate's capacitance to vss is 21.5 fF.

@@ -106,9 +106,11 @@ The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic
 
 Each array side is one cell, drawn by `layout/cdac.tcl` and placed twice at the top level. The 512 units of 3 x 3 um sit on a grid of 16 columns by 32 rows at a pitch of 4.5 by 4.8 um, inside a ring of 100 dummy units whose plates are both on vss. Every unit of a bit has a partner placed point-symmetrically about the centre of the grid, so a linear gradient across the array leaves every weight unchanged. Columns 0 to 6 hold bits 8, 7, 8, 6, 8, 7 and 8, and columns 15 to 9 mirror them. The two middle columns hold bits 5 to 0 and the dummy unit that stays on vcm, with bit 0 and that dummy on the two centre sites.
 
-The top plate is contacted by via3 and joined on metal 4, with a strap down each column and a bar across the top row, and it leaves through a gap in the top of the ring. The bottom plates are metal 3. In the outer columns each bit's plates are joined by one metal 2 track under the column, which also fills the gaps between units, so the top plate sees its own units' bottom plates there rather than the substrate. In the middle columns each unit has a metal 2 tile of its own that drops to a metal 1 lane, so that every unit of every bit sees the same wiring. The ports bot8 to bot0 and vcm come out on metal 1 buses below the ring, and a substrate tap under the ring's top row is tied to vss.
+The top plate (capm) of each unit is contacted by one via3 at its centre and joined on metal 4 by a strap 0.33 um wide down each column, the narrowest that the via3 enclosure allows, with a bar of the same width across the top row. The top plate leaves through a gap in the top of the ring. A narrow strap matters because Magic takes metal 4 over capm as coupling to the metal 3 bottom plate beneath, which the real capm shields. The earlier 2.61 um pad over every unit put about 1.25 fF of wiring between each unit's plates in the extraction, most of it this false coupling, and now the array extraction gives 0.645 fF a unit (165 fF from the top plate to bot8's 256 units, against 319 fF before, in `signoff run signoff/cdac.toml` on commit 293f55c). `make cdac-unit-coupling` extracts one unit alone with one row pitch of strap by the same rules, and reads 0.50 fF from top to bottom, of which 0.45 fF lies over capm. Take these figures as an over-estimate: up to about 0.23 pF of each side's extracted capacitance is coupling that the silicon does not have, which makes the simulated input capacitance about 2 % high and the gain error and the track time constant about as much pessimistic.
 
-One side measures 81.1 by 170.5 um (13,836 um2), 27,672 um2 for both. `make` writes build/layout/cdac.gds, and `make cdac-picture` redraws the picture above from it. The array's own configuration, `signoff/cdac.toml`, holds the layout to DRC, LVS and extraction, and holds the row `array_dnl` on the extraction at every corner. The `cdac_weights` bench sets the top plate to vcm with an initial condition and leaves it floating, then moves each of the ten groups (the nine bits and the dummy unit) from vcm to vrefp in turn, through 50 ohm with 100 ps edges. A group's weight is its top-plate step as a share of the sum of all ten steps, times 512, so the top plate's own parasitic cancels. The step at the carry into bit k is that bit's weight less the sum of every lower group, which is zero for an ideal array, and `array_dnl_lsb` is its largest magnitude over bits 1 to 8. A known charge pushed into the floating top plate at the end gives the absolute scale, from which the bench prints `top_parasitic_ff`, the top plate's capacitance to nodes that do not switch.
+The bottom plates are metal 3, each with a strip below its capm that carries the via2, clear of capm. In the outer columns each bit's plates are joined by one metal 2 track under the column, which also fills the gaps between units, so the top plate sees its own units' bottom plates there rather than the substrate. In the middle columns each unit has a metal 2 tile of its own that drops to a metal 1 lane, so that every unit of every bit sees the same wiring. The ports bot8 to bot0 and vcm come out on metal 1 buses below the ring, and a substrate tap under the ring's top row is tied to vss.
+
+One side measures 81.1 by 170.5 um (13,836 um2), 27,672 um2 for both. `make` writes build/layout/cdac.gds, and `make cdac-picture` redraws the picture above from it. The array's own configuration, `signoff/cdac.toml`, holds the layout to DRC, LVS and extraction, and holds the row `array_dnl` on the extraction in every one of 30 mismatch samples at tt, at most 0.1 LSB. The `cdac_weights` bench sets the top plate to vcm with an initial condition and leaves it floating, then moves each of the ten groups (the nine bits and the dummy unit) from vcm to vrefp in turn, through 50 ohm with 100 ps edges. A group's weight is its top-plate step as a share of the sum of all ten steps, times 512, so the top plate's own parasitic cancels. The step at the carry into bit k is that bit's weight less the sum of every lower group, which is zero for an ideal array, and `array_dnl_lsb` is its largest magnitude over bits 1 to 8. A known charge pushed into the floating top plate at the end gives the absolute scale, from which the bench prints `top_parasitic_ff`, the top plate's capacitance to nodes that do not switch.
 
 ## Logic
 

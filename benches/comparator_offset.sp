@@ -25,7 +25,7 @@ xdut vdd vss inp inn ibias preamp_en latch_clk decision comparator
 * sky130_fd_sc_hd__dfxtp_1 (1.7 fF in the kit's tt Liberty)
 cload decision vss 22f
 
-.option method=gear
+.option method=gear reltol=1e-5
 .csparam half={vdd/2}
 .csparam tcycle={tcycle}
 
@@ -40,8 +40,8 @@ set stop = "$&stop"
 set half = "$&half"
 
 * the offset lies where the decision turns from 0 to 1
-* A 200 ps largest step moves a sample's offset by about 10 uV against 20 ps,
-* and runs about seven times faster.
+* At a 200 ps largest step the default reltol left a sample's offset 10 to
+* 32 uV from a 5 ps run, and reltol=1e-5 brings it back.
 alter vdiff dc = $low
 tran 20p $stop 0 200p
 meas tran low_decision find v(decision) at=$decide

@@ -212,19 +212,22 @@ m3 -15.5 $inp_low -15.5 $dev(pair1,pad)
 m3 15.5 $dev(pair2,pad) 15.5 $inn_high
 
 # ---------------------------------------------------------------------------
-# Load resistors: 14 stripes of 18.5 um, D A B B A A B B A A B B A D, where A
-# is R1 (pre_n) and B is R2 (pre_p), each six stripes in series.
+# Load resistors: 14 stripes of 17.56 um, D A B B A A B B A A B B A D, where A
+# is R1 (pre_n) and B is R2 (pre_p), each six stripes in series. The rows
+# above follow the stripes' top ends.
 
-set res_y 32.0
+set res_length 17.56
+set res_half [expr {$res_length / 2.0}]
+set res_y [expr {21.75 + $res_half + 1.0}]
 set res_pitch 1.89
-set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 18.5 nx 14 guard 1]
+set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $res_length nx 14 guard 1]
 load comparator -silent
 box values 0 [u $res_y] 0 [u $res_y]
 getcell $res_cell child 0 0
 
 proc stripe {k} {global res_pitch; expr {($k - 6.5) * $res_pitch}}
-set res_top [expr {$res_y + 10.25}]
-set res_bottom [expr {$res_y - 10.25}]
+set res_top [expr {$res_y + $res_half + 1.0}]
+set res_bottom [expr {$res_y - $res_half - 1.0}]
 
 # stripe ends: m1 between neighbours, m2 over two stripes
 foreach {a b} {4 5 8 9} {m1 [stripe $a] $res_top [stripe $b] $res_top}
@@ -241,15 +244,15 @@ foreach {a b} {1 4 5 8 9 12} {
 # ring ties on m1, dummies to the ring
 set ring_x 13.555
 foreach x [list -$ring_x $ring_x] {
-    path mcon 0.17 $x [expr {$res_y - 10.9}] $x [expr {$res_y + 10.9}]
-    m1 $x [expr {$res_y - 11.0}] $x [expr {$res_y + 11.0}]
+    path mcon 0.17 $x [expr {$res_bottom - 0.65}] $x [expr {$res_top + 0.65}]
+    m1 $x [expr {$res_bottom - 0.75}] $x [expr {$res_top + 0.75}]
 }
 foreach y [list $res_top $res_bottom] {
     m1 -$ring_x $y [stripe 0] $y
     m1 $ring_x $y [stripe 13] $y
 }
-m1 -$ring_x [expr {$res_y - 11.0}] -$ring_x $pair_top
-m1 $ring_x [expr {$res_y - 11.0}] $ring_x $pair_top
+m1 -$ring_x [expr {$res_bottom - 0.75}] -$ring_x $pair_top
+m1 $ring_x [expr {$res_bottom - 0.75}] $ring_x $pair_top
 m1 -$ring_x $pair_top -12.0 $pair_top
 m1 $ring_x $pair_top 12.0 $pair_top
 
@@ -257,8 +260,8 @@ m1 $ring_x $pair_top 12.0 $pair_top
 # leave on m2 of the same length, each over one vdd stub, and the vdd strap
 # runs 1.6 um above both. vdd comes up both sides alike, so that pre_p and
 # pre_n see the same neighbours.
-set pre_exit [expr {$res_y + 12.8}]
-set vdd_top [expr {$res_y + 14.4}]
+set pre_exit [expr {$res_top + 2.55}]
+set vdd_top [expr {$res_top + 4.15}]
 foreach {k y} [list 1 $pre_exit 11 $pre_exit 2 $vdd_top 12 $vdd_top] {
     m1 [stripe $k] $res_top [stripe $k] $y
     via1 [stripe $k] $y
@@ -286,7 +289,7 @@ foreach x {-17.5 17.5} {
 # comes down the axis on m4.
 
 # StrongARM tail and input pair, below the logic row
-set clock_y [expr {$res_y + 18.5}]
+set clock_y [expr {$res_top + 8.25}]
 set arm_y [expr {$clock_y + 4.0}]
 mos M10a nfet_01v8 -0.8 $clock_y 2 0.15 1 bottom 1
 mos M10b nfet_01v8 0.8 $clock_y 2 0.15 1 bottom
@@ -469,7 +472,7 @@ tie p -27.5 $vss_y 17.8 $vss_y
 tie p -3.5 $tie_y 3.5 $tie_y
 tie p -3.5 $tie_y -3.5 $vss_y
 tie p 3.5 $tie_y 3.5 $vss_y
-foreach x [list -$ring_x $ring_x] {m1 $x [expr {$res_y + 11.0}] $x $vss_y}
+foreach x [list -$ring_x $ring_x] {m1 $x [expr {$res_top + 0.75}] $x $vss_y}
 foreach x {-17.5 17.5} {
     via3 $x $vdd_top
     m4 $x $vdd_top $x $vdd_y

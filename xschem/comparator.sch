@@ -6,7 +6,7 @@ S {}
 E {}
 T {Preamplifier} 0 -620 0 0 0.5 0.5 {}
 T {Pair: 12 fingers of 4 x 0.5 um, WL 24 um2 as before, so the top plate sees the same gate. The wider, longer finger takes the mismatch geometry factor from 1.37 to 1.18 (1.14 mV). Cross-coupled ABBA in two rows} 560 -280 0 0 0.2 0.2 {}
-T {Loads: res_high_po 1.41 um wide for low mismatch, 25.9 kohm at tt, the longest that keeps 30.5 kohm at ss_hot (output above 1.1 V)} 760 -480 0 0 0.2 0.2 {}
+T {Loads: six stripes of res_high_po 1.41 um wide in series, as drawn, each with its own head. 25.9 kohm at tt, the longest stripe that keeps 30.5 kohm at ss_hot (output above 1.1 V)} 880 -480 0 0 0.2 0.2 {}
 T {Mirror: gm/Id 17.6 at L 0.75, unit of 5 fingers x 2 um, tail is four units, the shortest L that keeps 88% of 40 uA at VDS 0.2 V} 0 380 0 0 0.2 0.2 {}
 T {Tail switch: minimum L, wide enough for 10 mV at 40 uA} 760 -60 0 0 0.2 0.2 {}
 T {Pulls the pair's sources to vdd while preamp_en is low, so that the pair holds no inversion charge while the top plates track} 760 40 0 0 0.2 0.2 {}
@@ -22,14 +22,54 @@ C {devices/ipin.sym} -200 -400 0 0 {name=p5 lab=ibias}
 C {devices/ipin.sym} -200 -360 0 0 {name=p6 lab=preamp_en}
 C {devices/ipin.sym} -200 -320 0 0 {name=p7 lab=latch_clk}
 C {devices/opin.sym} -200 -280 0 0 {name=p8 lab=decision}
-C {sky130_fd_pr/res_high_po.sym} 400 -460 0 0 {name=R1 W=1.41 L=111 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -490 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 400 -430 0 0 {name=l2 lab=pre_n}
-C {devices/lab_pin.sym} 380 -460 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -460 0 0 {name=R2 W=1.41 L=111 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -490 0 0 {name=l4 lab=vdd}
-C {devices/lab_pin.sym} 600 -430 0 0 {name=l5 lab=pre_p}
-C {devices/lab_pin.sym} 580 -460 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 -460 0 0 {name=R1a W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 -490 0 0 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} 100 -430 0 0 {name=l302 lab=load_n1}
+C {devices/lab_pin.sym} 80 -460 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 160 -460 0 0 {name=R1b W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 -490 0 0 {name=l304 lab=load_n1}
+C {devices/lab_pin.sym} 160 -430 0 0 {name=l305 lab=load_n2}
+C {devices/lab_pin.sym} 140 -460 0 0 {name=l306 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 220 -460 0 0 {name=R1c W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -490 0 0 {name=l307 lab=load_n2}
+C {devices/lab_pin.sym} 220 -430 0 0 {name=l308 lab=load_n3}
+C {devices/lab_pin.sym} 200 -460 0 0 {name=l309 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 280 -460 0 0 {name=R1d W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 -490 0 0 {name=l310 lab=load_n3}
+C {devices/lab_pin.sym} 280 -430 0 0 {name=l311 lab=load_n4}
+C {devices/lab_pin.sym} 260 -460 0 0 {name=l312 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 -460 0 0 {name=R1e W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 340 -490 0 0 {name=l313 lab=load_n4}
+C {devices/lab_pin.sym} 340 -430 0 0 {name=l314 lab=load_n5}
+C {devices/lab_pin.sym} 320 -460 0 0 {name=l315 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 -460 0 0 {name=R1f W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -490 0 0 {name=l316 lab=load_n5}
+C {devices/lab_pin.sym} 400 -430 0 0 {name=l317 lab=pre_n}
+C {devices/lab_pin.sym} 380 -460 0 0 {name=l318 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 -460 0 0 {name=R2a W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 -490 0 0 {name=l319 lab=vdd}
+C {devices/lab_pin.sym} 500 -430 0 0 {name=l320 lab=load_p1}
+C {devices/lab_pin.sym} 480 -460 0 0 {name=l321 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 -460 0 0 {name=R2b W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 -490 0 0 {name=l322 lab=load_p1}
+C {devices/lab_pin.sym} 560 -430 0 0 {name=l323 lab=load_p2}
+C {devices/lab_pin.sym} 540 -460 0 0 {name=l324 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 -460 0 0 {name=R2c W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 -490 0 0 {name=l325 lab=load_p2}
+C {devices/lab_pin.sym} 620 -430 0 0 {name=l326 lab=load_p3}
+C {devices/lab_pin.sym} 600 -460 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 680 -460 0 0 {name=R2d W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 -490 0 0 {name=l328 lab=load_p3}
+C {devices/lab_pin.sym} 680 -430 0 0 {name=l329 lab=load_p4}
+C {devices/lab_pin.sym} 660 -460 0 0 {name=l330 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 740 -460 0 0 {name=R2e W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 -490 0 0 {name=l331 lab=load_p4}
+C {devices/lab_pin.sym} 740 -430 0 0 {name=l332 lab=load_p5}
+C {devices/lab_pin.sym} 720 -460 0 0 {name=l333 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 -460 0 0 {name=R2f W=1.41 L=17.56 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -490 0 0 {name=l334 lab=load_p5}
+C {devices/lab_pin.sym} 800 -430 0 0 {name=l335 lab=pre_p}
+C {devices/lab_pin.sym} 780 -460 0 0 {name=l336 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M1 L=0.5 W=48 nf=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -290 0 0 {name=l7 lab=pre_n}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l8 lab=inp}

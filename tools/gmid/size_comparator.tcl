@@ -20,6 +20,7 @@ set pair_gmid_ff_hot_goal 17.5
 set headroom_max 0.75
 set headroom_margin 0.05
 set load_width 1.41
+set load_stripes 6
 set load_ss_hot_max 30.5e3
 set gain_min 7.0
 set output_cm_min 1.1
@@ -118,7 +119,7 @@ puts "  pair: fewest $pair_finger_width um fingers, a multiple of $pair_finger_s
     offset among those whose gm/Id at ff_hot is >= $pair_gmid_ff_hot_goal (10% over the gain row there)"
 puts "  tail and diode: $tail_ratio units and 1 unit of $unit_fingers x $finger_width um at the shortest grid L whose tail,\
     at the diode's VGS and VDS 0.2 V, carries at least [expr {round($tail_mirror_min * 100)}]% of $tail_ratio times ibias"
-puts "  load: res_high_po $load_width um wide, the longest length on a 0.01 um step with R <= [expr {$load_ss_hot_max / 1e3}] kohm at ss_hot"
+puts "  load: $load_stripes stripes of res_high_po $load_width um wide in series, the longest stripe on a 0.01 um step with R <= [expr {$load_ss_hot_max / 1e3}] kohm at ss_hot"
 puts "  ss_cold values are the bias context at tt plus the tt to ss_cold shift of the VSB 0 tables"
 puts ""
 
@@ -255,9 +256,10 @@ set tc2 [kit_value models_resistors.spice "tc2sky130_fd_pr__res_generic_pobody\\
 set body_tnom [kit_value models_resistors.spice "res_generic_pobody\\}\\s+tnom\\s*=\\s*$number"]
 
 # Geometry terms follow the sky130_fd_pr__res_high_po subcircuit, which
-# puts a head of 1 square in series with the body and lengthens the body by 0.247 um.
+# puts a head of 1 square in series with the body and lengthens the body by
+# 0.247 um. The load is drawn as stripes in series, each with its own head.
 proc load_resistance {corner length} {
-    global corners load_width rhead_ps tc1 tc2 body_tnom
+    global corners load_width load_stripes rhead_ps tc1 tc2 body_tnom
     set settings [dict get $corners $corner]
     set res [dict get $settings res]
     set sheet [kit_param parameters_res_$res.spice sw_sky130_fd_pr__res_high_po_rs]
@@ -266,7 +268,7 @@ proc load_resistance {corner length} {
     set weff [expr {$load_width - 0.001 + $polycd * 2e6 + 2 * $polycd}]
     set delta [expr {[dict get $settings temp] - $body_tnom}]
     set body [expr {$sheet * (1 + $tc1 * $delta + $tc2 * $delta * $delta)}]
-    return [expr {$rhead_ps * $head / ($weff + 0.1558) + $body * ($length + 0.247) / $weff}]
+    return [expr {$load_stripes * ($rhead_ps * $head / ($weff + 0.1558) + $body * ($length + 0.247) / $weff)}]
 }
 
 set load_length 1.0
@@ -275,7 +277,7 @@ while {[load_resistance ss_hot [expr {$load_length + 0.01}]] <= $load_ss_hot_max
 }
 set load_length [format %.2f $load_length]
 if {[load_resistance ss_hot $load_length] > $load_ss_hot_max} {
-    fail "even a 1 um res_high_po exceeds [expr {$load_ss_hot_max / 1e3}] kohm at ss_hot"
+    fail "even $load_stripes stripes of 1 um exceed [expr {$load_ss_hot_max / 1e3}] kohm at ss_hot"
 }
 
 # Report
@@ -293,7 +295,7 @@ device_line pair "$pair_fingers x [um $pair_finger_width]" $pair_length $pair_gm
     [operating pair $pair_density $pair_length vdsat] pair
 device_line tail "[expr {$tail_ratio * $unit_fingers}] x [um $finger_width]" $tail_length $tail_gmid $tail_predicted $tail_vdsat tail
 device_line diode "$unit_fingers x [um $finger_width]" $tail_length $diode_gmid $ibias $diode_vdsat tt
-puts "  load   res_high_po w=$load_width l=$load_length, [format %.2f [expr {[load_resistance tt $load_length] / 1e3}]] kohm at tt,\
+puts "  load   $load_stripes x res_high_po w=$load_width l=$load_length in series, [format %.2f [expr {[load_resistance tt $load_length] / 1e3}]] kohm at tt,\
     [format %.2f [expr {[load_resistance ss_hot $load_length] / 1e3}]] kohm at ss_hot"
 puts ""
 puts "  pair WL [format %.2f [expr {$pair_width * $pair_length}]] um^2 per device, diode VGS [format %.3f $diode_vgs] V at tt"

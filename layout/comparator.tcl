@@ -379,15 +379,17 @@ proc to_vss {name} {
 
 proc net {k x1 x2} {m3 $x1 [track $k] $x2 [track $k]}
 
-# StrongARM latch
-column M16 -1 2 2 3 0.5
-column M15 1 2 2 1 0.5
-column M18 -3 1 0 6
-column M17 3 1 0 6
-column M20 -5 1 0 6
-column M19 5 1 0 6
-output M16 1 1 2
-output M15 1 2 3
+# StrongARM latch. The latch nodes cross the axis on tracks 3 and 5 with the
+# clock between them on track 4, and set and reset pass on the outer tracks 1
+# and 7, so that each node sees the same neighbours.
+column M16 -1 2 2 5 0.5
+column M15 1 2 2 3 0.5
+column M18 -3 1 0 4
+column M17 3 1 0 4
+column M20 -5 1 0 4
+column M19 5 1 0 4
+output M16 1 2 3
+output M15 1 2 5
 output M18 0 2
 output M17 0 2
 foreach {pfet nfet} {M20 M16 M19 M15} {
@@ -400,22 +402,22 @@ foreach {pfet nfet} {M20 M16 M19 M15} {
 }
 m2 [drain M20] [expr {$arm_y + 0.5}] [strip M16n 1] [expr {$arm_y + 0.5}]
 m2 [drain M19] [expr {$arm_y + 0.5}] [strip M15n 1] [expr {$arm_y + 0.5}]
-net 6 -4.5 4.5
+net 4 -4.5 4.5
 net 2 -6.5 [drain M16]
 net 2 [drain M15] 6.5
-net 1 [drain M16] 0.5
-net 3 -0.5 [drain M15]
+net 3 [drain M16] 0.5
+net 5 -0.5 [drain M15]
 
 # Set-reset latch, its input buffers and the output buffer. set and reset cross
-# the axis on tracks 5 and 7, so that track 4 stays empty and the latch nodes'
-# crossings on tracks 1 and 3 both have empty neighbours.
-foreach {name x pw nw input} {c7 -7 1 0.5 2 c8 -9 1 0.5 1 c12 -11 1 1 5 c11 -13 1 1 1 c15 -15 1 0.5 7
-        c5 7 1 0.5 2 c6 9 1 0.5 1 c10 11 1 1 7 c9 13 1 1 1 c13 15 1 0.5 5 c14 17 2 1 2} {
+# the axis on tracks 1 and 7, and the buffered latch nodes use track 6 beside
+# the StrongARM.
+foreach {name x pw nw input} {c7 -7 1 0.5 2 c8 -9 1 0.5 6 c12 -11 1 1 1 c11 -13 1 1 6 c15 -15 1 0.5 7
+        c5 7 1 0.5 2 c6 9 1 0.5 6 c10 11 1 1 7 c9 13 1 1 6 c13 15 1 0.5 1 c14 17 2 1 2} {
     column $name $x $pw $nw $input
 }
-foreach {name k} {c7 1 c8 1 c11 7 c15 2 c5 1 c6 1 c9 5 c13 2 c14 3} {output $name 1 $k}
+foreach {name k} {c7 6 c8 6 c11 7 c15 2 c5 6 c6 6 c9 1 c13 2 c14 3} {output $name 1 $k}
 output c12 0 7
-output c10 0 5
+output c10 0 1
 foreach name {c7 c8 c12 c15 c5 c6 c10 c13 c14} {to_vss $name}
 foreach {stack load} {c11 c12 c9 c10} {
     set y [expr {$logic_y - 1.5}]
@@ -423,11 +425,11 @@ foreach {stack load} {c11 c12 c9 c10} {
         [strip ${load}n 0] $dev(${load}n,bottom)
 }
 foreach sign {-1 1} {
-    net 1 [expr {$sign * 7.22}] [expr {$sign * 8.5}]
-    net 1 [expr {$sign * 9.22}] [expr {$sign * 12.5}]
+    net 6 [expr {$sign * 7.22}] [expr {$sign * 8.5}]
+    net 6 [expr {$sign * 9.22}] [expr {$sign * 12.5}]
     net 2 [expr {$sign * 15.22}] [expr {$sign * 16.5}]
 }
-net 5 -10.5 14.5
+net 1 -10.5 14.5
 net 7 -14.5 10.5
 net 3 [drain c14] 17.8
 
@@ -453,7 +455,12 @@ m2 [drain c2a] [expr {$pfet_bottom + 0.25}] [drain c2a] $clock_over
 via23 [drain c2a] $clock_over
 m4 [drain c2a] $clock_over 0 $clock_over
 m4 0 $clock_over 0 $dev(M10a,pad)
-via3 0 [track 6]
+
+# The latch nodes' gate tabs sit 0.5 um either side of the axis on tracks 3
+# and 5, too close for a via on the axis, so the clock drops to track 4 onto
+# the tabs of M18 and M17.
+m4 -2.5 [track 4] 2.5 [track 4]
+foreach x {-2.5 2.5} {via3 $x [track 4]}
 
 # enable down the left side to the tail switch
 set x [drain c4]

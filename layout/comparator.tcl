@@ -182,8 +182,8 @@ foreach row {1 2} {
     }
     set inp_y [expr {$row == 1 ? $near : $far}]
     set inn_y [expr {$row == 1 ? $far : $near}]
-    m2 -15.5 $inp_y [gate $name $pair_fingers] $inp_y
-    m2 [gate $name 1] $inn_y 15.5 $inn_y
+    m2 -16.5 $inp_y [gate $name $pair_fingers] $inp_y
+    m2 [gate $name 1] $inn_y 16.5 $inn_y
 
     # Dummy fingers: gate and outer strip to the tie between the rows
     foreach {g s} [list 0 0 [expr {$row_end - 1}] $row_end] {
@@ -198,18 +198,28 @@ tie p -12.0 $pair_top 12.0 $pair_top
 tie p -12.0 2.2 -12.0 $pair_top
 tie p 12.0 2.2 12.0 $pair_top
 
-# pair nets to the sides
+# pair nets to the sides, the inputs 2 um outside the outputs
 m3 0 $row_y(1) 0 [expr {$switch_y + 0.5}]
 via2 0 [expr {$switch_y + 0.5}]
 set inp_low [expr {$dev(pair2,pad) - 0.6}]
 set inn_high [expr {$dev(pair1,pad) + 0.6}]
 foreach {x y} [list -14.5 [expr {$row_y(1) + $bus}] -14.5 [expr {$row_y(2) + $bus}] \
     14.5 [expr {$row_y(1) - $bus}] 14.5 [expr {$row_y(2) - $bus}] \
-    -15.5 $dev(pair1,pad) -15.5 $inp_low 15.5 $inn_high 15.5 $dev(pair2,pad)] {
+    -16.5 $dev(pair1,pad) -16.5 $inp_low 16.5 $inn_high 16.5 $dev(pair2,pad)] {
     via2 $x $y
 }
-m3 -15.5 $inp_low -15.5 $dev(pair1,pad)
-m3 15.5 $dev(pair2,pad) 15.5 $inn_high
+m3 -16.5 $inp_low -16.5 $dev(pair1,pad)
+m3 16.5 $dev(pair2,pad) 16.5 $inn_high
+
+# A vss track between each row's near gate track and the output bus beside it.
+# The preamplifier's gain multiplies that coupling about eleven times on the
+# top plates while converting.
+foreach {row x1 x2 tie_x} {1 -14.9 5.9 -12.0 2 -5.9 14.9 12.0} {
+    set direction [expr {$row == 1 ? 1 : -1}]
+    set shield_y [expr {($row_y($row) + $direction * $bus + $dev(pair$row,pad)) / 2.0}]
+    m2 $x1 $shield_y $x2 $shield_y
+    via1 $tie_x $shield_y
+}
 
 # ---------------------------------------------------------------------------
 # Load resistors: 14 stripes of 17.56 um, D A B B A A B B A A B B A D, where A
@@ -490,8 +500,8 @@ foreach x {-17.5 17.5} {
 # Ports
 label_port vdd m4 17.5 [expr {$vdd_top + 2.0}]
 label_port vss m1 0.0 -1.9
-label_port inp m3 -15.5 10.5
-label_port inn m3 15.5 10.5
+label_port inp m3 -16.5 10.5
+label_port inn m3 16.5 10.5
 label_port ibias m1 -8.0 $dev(M5,pad)
 label_port preamp_en m3 -24.3 [track 3]
 label_port latch_clk m3 -22.3 [track 4]

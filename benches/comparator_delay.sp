@@ -63,14 +63,6 @@ echo "pair_vgs_v = $&pair_vgs_v"
 echo "tail_vds_v = $&tail_drain"
 echo "output_cm_v = $&output_cm_v"
 
-* start-up: distance of the preamp output from its settled value 25 ns after preamp_en
-let early_time = tcycle/2 + 25n
-let settled_time = tcycle - 0.5n
-meas tran early find pre_diff at=$&early_time
-meas tran settled find pre_diff at=$&settled_time
-let startup_error_mv = abs(early - settled)*1e3
-echo "startup_error_mv = $&startup_error_mv"
-
 * no figure unless both small decisions have the right sign
 if plus_decision > half and minus_decision < half
   let decision_ns = rise_delay*1e9

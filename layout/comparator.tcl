@@ -216,7 +216,9 @@ m3 16.5 $dev(pair2,pad) 16.5 $inn_high
 # top plates while converting.
 foreach {row x1 x2 tie_x} {1 -14.9 5.9 -12.0 2 -5.9 14.9 12.0} {
     set direction [expr {$row == 1 ? 1 : -1}]
-    set shield_y [expr {($row_y($row) + $direction * $bus + $dev(pair$row,pad)) / 2.0}]
+    # A via centred on the half grid loses its cut in the GDS, so the track
+    # goes to the 10 nm grid.
+    set shield_y [expr {round(($row_y($row) + $direction * $bus + $dev(pair$row,pad)) * 50.0) / 100.0}]
     m2 $x1 $shield_y $x2 $shield_y
     via1 $tie_x $shield_y
 }

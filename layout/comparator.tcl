@@ -417,7 +417,10 @@ m2 [drain M19] [expr {$arm_y + 0.5}] [strip M15n 1] [expr {$arm_y + 0.5}]
 net 4 -4.5 4.5
 net 2 -6.5 [drain M16]
 net 2 [drain M15] 6.5
-net 3 [drain M16] 0.5
+# latch_p's crossing runs 0.5 um past its drain, which evens out the clock's
+# coupling to the two crossings and the nodes' totals (offset 0.006 mV with
+# mismatch off, against 0.194 mV without the stub).
+net 3 [expr {[drain M16] - 0.5}] 0.5
 net 5 -0.5 [drain M15]
 
 # Set-reset latch, its input buffers and the output buffer. set and reset cross

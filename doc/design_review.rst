@@ -242,7 +242,7 @@ A fourth reading took the measurements of the landed converter and the plan's ne
 Offset with 200 samples
 -----------------------
 
-``make offset-200`` runs ``comparator_offset`` at tt on the extracted comparator with 200 fixed seeds (``signoff sim signoff/jurvane.toml comparator_offset --corner tt --samples 200 -j 2 --out build/offset_200``) and then ``tools/sigma_bounds.py`` on its runs. It is not part of ``make check``, because it takes about 14 minutes on 2 cores, about 7.5 s a sample at reltol=1e-5 and a 200 ps largest step. Its last run, on the comparator and bench of commit 64f188e, gave:
+``make offset-200`` runs ``comparator_offset`` at tt on the extracted comparator with 200 fixed seeds (``signoff sim signoff/jurvane.toml comparator_offset --corner tt --samples 200 -j 2 --out build/offset_200``) and then ``tools/sigma_bounds.py`` on its runs. It is not part of ``make check``, because it takes about 14 minutes on 2 cores and 26 minutes on one, about 7.6 s a sample at reltol=1e-5 and a 200 ps largest step. Its last run, ``make offset-200 OFFSET_JOBS=1`` on commit 2268fef, gave:
 
 .. list-table::
    :header-rows: 1
@@ -253,16 +253,16 @@ Offset with 200 samples
      - 95 % bounds of the sigma
    * - 200
      - 1.353 mV
-     - 0.068 mV
-     - 1.232 to 1.501 mV (two-sided, 199 degrees of freedom)
-   * - 30 (the row's run, ``signoff sim signoff/jurvane.toml comparator_offset --corner tt -j 2``, same commit)
-     - 1.677 mV
-     - -0.055 mV
-     - 1.336 to 2.255 mV (two-sided), 2.146 mV one-sided upper
+     - 0.040 mV
+     - 1.232 to 1.500 mV (two-sided, 199 degrees of freedom)
+   * - 30 (the row's run, ``signoff sim signoff/jurvane.toml comparator_offset --corner tt``, same commit)
+     - 1.678 mV
+     - -0.083 mV
+     - 1.337 to 2.256 mV (two-sided), 2.148 mV one-sided upper
 
-The 200-sample upper bound stays under the 2.0 mV row and just reaches the 1.5 mV stretch row. The 30-sample sigma misses the stretch row, and its one-sided upper bound is over 2.0 mV.
+The 200-sample upper bound stays under the 2.0 mV row and reaches the 1.5 mV stretch row. The 30-sample sigma meets the row and misses the stretch row, and its one-sided upper bound is over 2.0 mV.
 
-Both figures are higher than before the redraw of the latch tracks, the gate tracks and the load (1.250 mV from 200 samples and 1.285 mV from 30 on commit 3153002), mostly because the samples are other circuits now. Magic writes the redrawn comparator's devices in another order, and ngspice draws the mismatch in device order, so every seed gives each device another value. With the new extraction's devices put back in the old order by hand, the first 30 seeds gave 1.303 mV against 1.286 mV on the old layout (both at reltol=1e-5). Each sample moved by 0.04 to 0.21 mV, and by -0.12 mV on average, which is the change of the systematic offset (0.148 mV on the old extraction and 0.033 mV on the new one with mismatch off).
+Both figures are higher than before the redraw of the latch tracks, the gate tracks and the load (1.250 mV from 200 samples and 1.285 mV from 30 on commit 3153002), because the samples are other circuits now. Magic writes the redrawn comparator's devices in another order, and ngspice draws the mismatch in device order, so every seed gives each device another value. With the new extraction's devices put back in the old order, the first 30 seeds gave 1.304 mV against 1.286 mV on the old layout, both at reltol=1e-5. Each sample moved by 0.08 to 0.25 mV, and by -0.15 mV on average, which is the change of the offset with mismatch off (0.148 mV on the old extraction, 0.006 mV on the new one).
 
 Crossings of the ranges
 -----------------------
@@ -470,16 +470,16 @@ Offset bench run time
    With the 10.2 pF input loads and the redrawn comparator, ``comparator_offset`` took about 50 s a sample in ``make check`` and 26 of its 180 CPU-minutes, which put the whole run just over its budget. Its 16 transients ran at a 20 ps largest step. At 200 ps, the step the model's decisions deck already uses, seven samples at tt moved by 10 to 15 uV each, about 1 % of the sigma and in both directions, and a sample took 5 s instead of 38 s on a quiet machine.
 
 Offset bench at the default reltol
-   At a 200 ps largest step and ngspice's default reltol, ``comparator_offset`` gave 1.6272 mV for seed 1 on the redrawn extraction, where a 5 ps largest step at reltol=1e-5 gave 1.6467 mV in 2 minutes 12 seconds. At reltol=1e-5 the 200 ps run gives 1.6467 mV too, in about 7 s, so the bench now runs at reltol=1e-5.
+   At a 200 ps largest step and ngspice's default reltol, ``comparator_offset`` gave 1.6272 mV for seed 1 on the redrawn extraction, where a 5 ps largest step at reltol=1e-5 gave 1.6467 mV in 2 minutes 12 seconds. At reltol=1e-5 the 200 ps run gives 1.6467 mV too, in about 7.6 s, so the bench now runs at reltol=1e-5.
 
 Start-up read on a saturated preamplifier
-   ``comparator_delay`` read the preamplifier 25 ns after preamp_en with -0.5 V at the input, so its ``startup_error_mv`` (2.64 mV at ss_hot on the extraction) showed the outputs' recovery from saturation and said nothing of the first decision, which is taken near balance. That figure is gone. ``comparator_startup`` enables the preamplifier from its off state with the conversion's timing at +1 mV and then at -1 mV, and divides the output's distance from its settled value 25 ns after preamp_en by the gain. On the extraction it reads 0.001 to 0.036 uV over the four corners.
+   ``comparator_delay`` read the preamplifier 25 ns after preamp_en with -0.5 V at the input, so its ``startup_error_mv`` (2.64 mV at ss_hot on the extraction) showed the outputs' recovery from saturation and said nothing of the first decision, which is taken near balance. That figure is gone. ``comparator_startup`` enables the preamplifier from its off state with the conversion's timing at +1 mV and then at -1 mV, and divides the output's distance from its settled value 25 ns after preamp_en by the gain. On the extraction it reads 0.0003 to 0.055 uV over the four corners, ss_hot worst.
 
 Load longer than its bound
    The schematic held each load as one res_high_po of 111 um (30.45 kohm at ss_hot), while the layout draws six stripes of 18.5 um in series, each with its own head, which gave 32.0 kohm at ss_hot against the 30.5 kohm bound and an output common mode of 1.107 V at ss_hot on the extraction. The schematic now holds the six stripes as drawn, the sizing script counts their six heads, and each stripe is 17.56 um long (30.49 kohm at ss_hot by the script). The output common mode at ss_hot rose to 1.136 V, and the gain at ff_hot fell from 7.99 to 7.64.
 
 Latch nodes' wiring
-   set crossed the axis on track 5, two tracks from latch_n's crossing on track 3 and four from latch_p's on track 1, and the extraction gave 0.432 fF from latch_n to set and 0.347 fF from latch_p. The crossings now run on tracks 3 and 5 on either side of the clock on track 4, with set on track 1 and reset on track 7. Each node then has the clock on one side and an empty track or its own wiring on the other, and one of set and reset two tracks away.
+   set crossed the axis on track 5, two tracks from latch_n's crossing on track 3 and four from latch_p's on track 1, and the extraction gave 0.432 fF from latch_n to set and 0.347 fF from latch_p. The crossings now run on tracks 3 and 5 on either side of the clock on track 4, with set on track 1 and reset on track 7. That alone left the offset with mismatch off at 0.187 mV, against 0.165 mV before it, because the clock then coupled 0.015 fF more to latch_n than to latch_p. On the extraction with the gate tracks' vss tracks as well (0.194 mV with mismatch off), every mirrored pair of capacitors replaced by its mean gave 0.031 mV. The same for the latch nodes' capacitors alone gave 0.038 mV, for their capacitors to the clock alone 0.094 mV, and for those to set and reset alone 0.162 mV. latch_p's crossing now runs 0.5 um past its drain beside the clock, which brings the offset with mismatch off to 0.006 mV.
 
    .. list-table::
       :header-rows: 1
@@ -503,18 +503,20 @@ Latch nodes' wiring
         - 0.434 fF
         - 0.443 fF
         - 1.042 fF
-        - 1.027 fF
+        - 1.055 fF
       * - whole node
         - 6.423 fF
         - 6.397 fF
-        - 7.052 fF
-        - 7.017 fF
+        - 7.054 fF
+        - 7.050 fF
 
-   The nodes' totals were already within 0.026 fF of each other and are within 0.035 fF now. The offset with mismatch off went from 0.165 to 0.187 mV with this change, so the set coupling was not what set the systematic offset. The clock coupling doubled, because the clock now runs between the crossings, and the decision time at ss_hot rose from 1.40 to 1.41 ns.
+   Each node now sees one of set and reset two tracks away and the other four tracks away, so the sums to set and reset agree within 0.02 fF. The clock coupling more than doubled, because the clock runs between the crossings.
 
 Clock via between the latch crossings
    With the clock's via3 on the axis at track 4, its metal 3 came 0.27 um from the latch nodes' gate tabs at 0.5 um either side of the axis on tracks 3 and 5, and DRC failed m3.2. The clock now drops from a metal 4 bar onto the tabs of M18 and M17, 2.5 um either side of the axis.
 
 Gate tracks beside the output buses
-   The near gate track of each pair row ran 1.075 um from the output bus beside it (inp to pre_n in the upper row, inn to pre_p in the lower one), and the inputs' metal 3 ran 1 um outside the outputs' on the sides. The extraction gave 3.62 fF from inp to pre_n and 3.66 fF from inn to pre_p, which the preamplifier's gain multiplies about eleven times on the top plates while converting. A vss track on metal 2 between each near gate track and its bus brought them to 2.71 and 2.76 fF, and the inputs' metal 3 at 2 um outside the outputs to 2.41 and 2.44 fF. Each input gained 0.98 fF to vss, and the offset with mismatch off fell from 0.187 to 0.033 mV.
+   The near gate track of each pair row ran 1.075 um from the output bus beside it (inp to pre_n in the upper row, inn to pre_p in the lower one), and the inputs' metal 3 ran 1 um outside the outputs' on the sides. The extraction gave 3.62 fF from inp to pre_n and 3.66 fF from inn to pre_p, which the preamplifier's gain multiplies about eleven times on the top plates while converting. A vss track on metal 2 between each near gate track and its bus brought them to 2.71 and 2.76 fF, and the inputs' metal 3 at 2 um outside the outputs to 2.41 and 2.44 fF. Each input has about 2 fF more to vss, 1 fF more in all. ``convert`` at ff_hot gave a gain error of 3.35 %, against 3.33 % in the CI run of commit 679f9fe.
 
+vss track left floating
+   The upper row's vss track was first centred on the half grid. Magic then wrote no cut for its via to the tie, and the track floated with 1.76 fF to inp. DRC and LVS passed, and only the extraction's list of couplings showed a net of its own. The track now sits on the 10 nm grid.

@@ -1,5 +1,5 @@
 # Offset sigma from 200 fixed-seed samples on the extraction, with its
-# confidence bounds. It takes about an hour on two cores, so it is no part of
+# confidence bounds. It takes about 14 minutes on two cores, so it is no part of
 # make check.
 
 OFFSET_SAMPLES := 200

@@ -182,8 +182,8 @@ foreach row {1 2} {
     }
     set inp_y [expr {$row == 1 ? $near : $far}]
     set inn_y [expr {$row == 1 ? $far : $near}]
-    m2 -15.5 $inp_y [gate $name $pair_fingers] $inp_y
-    m2 [gate $name 1] $inn_y 15.5 $inn_y
+    m2 -16.5 $inp_y [gate $name $pair_fingers] $inp_y
+    m2 [gate $name 1] $inn_y 16.5 $inn_y
 
     # Dummy fingers: gate and outer strip to the tie between the rows
     foreach {g s} [list 0 0 [expr {$row_end - 1}] $row_end] {
@@ -198,33 +198,48 @@ tie p -12.0 $pair_top 12.0 $pair_top
 tie p -12.0 2.2 -12.0 $pair_top
 tie p 12.0 2.2 12.0 $pair_top
 
-# pair nets to the sides
+# pair nets to the sides, the inputs 2 um outside the outputs
 m3 0 $row_y(1) 0 [expr {$switch_y + 0.5}]
 via2 0 [expr {$switch_y + 0.5}]
 set inp_low [expr {$dev(pair2,pad) - 0.6}]
 set inn_high [expr {$dev(pair1,pad) + 0.6}]
 foreach {x y} [list -14.5 [expr {$row_y(1) + $bus}] -14.5 [expr {$row_y(2) + $bus}] \
     14.5 [expr {$row_y(1) - $bus}] 14.5 [expr {$row_y(2) - $bus}] \
-    -15.5 $dev(pair1,pad) -15.5 $inp_low 15.5 $inn_high 15.5 $dev(pair2,pad)] {
+    -16.5 $dev(pair1,pad) -16.5 $inp_low 16.5 $inn_high 16.5 $dev(pair2,pad)] {
     via2 $x $y
 }
-m3 -15.5 $inp_low -15.5 $dev(pair1,pad)
-m3 15.5 $dev(pair2,pad) 15.5 $inn_high
+m3 -16.5 $inp_low -16.5 $dev(pair1,pad)
+m3 16.5 $dev(pair2,pad) 16.5 $inn_high
+
+# A vss track between each row's near gate track and the output bus beside it.
+# The preamplifier's gain multiplies that coupling about eleven times on the
+# top plates while converting.
+foreach {row x1 x2 tie_x} {1 -14.9 5.9 -12.0 2 -5.9 14.9 12.0} {
+    set direction [expr {$row == 1 ? 1 : -1}]
+    # A via centred on the half grid loses its cut in the GDS, so the track
+    # goes to the 10 nm grid.
+    set shield_y [expr {round(($row_y($row) + $direction * $bus + $dev(pair$row,pad)) * 50.0) / 100.0}]
+    m2 $x1 $shield_y $x2 $shield_y
+    via1 $tie_x $shield_y
+}
 
 # ---------------------------------------------------------------------------
-# Load resistors: 14 stripes of 18.5 um, D A B B A A B B A A B B A D, where A
-# is R1 (pre_n) and B is R2 (pre_p), each six stripes in series.
+# Load resistors: 14 stripes of 17.56 um, D A B B A A B B A A B B A D, where A
+# is R1 (pre_n) and B is R2 (pre_p), each six stripes in series. The rows
+# above follow the stripes' top ends.
 
-set res_y 32.0
+set res_length 17.56
+set res_half [expr {$res_length / 2.0}]
+set res_y [expr {21.75 + $res_half + 1.0}]
 set res_pitch 1.89
-set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 18.5 nx 14 guard 1]
+set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $res_length nx 14 guard 1]
 load comparator -silent
 box values 0 [u $res_y] 0 [u $res_y]
 getcell $res_cell child 0 0
 
 proc stripe {k} {global res_pitch; expr {($k - 6.5) * $res_pitch}}
-set res_top [expr {$res_y + 10.25}]
-set res_bottom [expr {$res_y - 10.25}]
+set res_top [expr {$res_y + $res_half + 1.0}]
+set res_bottom [expr {$res_y - $res_half - 1.0}]
 
 # stripe ends: m1 between neighbours, m2 over two stripes
 foreach {a b} {4 5 8 9} {m1 [stripe $a] $res_top [stripe $b] $res_top}
@@ -241,15 +256,15 @@ foreach {a b} {1 4 5 8 9 12} {
 # ring ties on m1, dummies to the ring
 set ring_x 13.555
 foreach x [list -$ring_x $ring_x] {
-    path mcon 0.17 $x [expr {$res_y - 10.9}] $x [expr {$res_y + 10.9}]
-    m1 $x [expr {$res_y - 11.0}] $x [expr {$res_y + 11.0}]
+    path mcon 0.17 $x [expr {$res_bottom - 0.65}] $x [expr {$res_top + 0.65}]
+    m1 $x [expr {$res_bottom - 0.75}] $x [expr {$res_top + 0.75}]
 }
 foreach y [list $res_top $res_bottom] {
     m1 -$ring_x $y [stripe 0] $y
     m1 $ring_x $y [stripe 13] $y
 }
-m1 -$ring_x [expr {$res_y - 11.0}] -$ring_x $pair_top
-m1 $ring_x [expr {$res_y - 11.0}] $ring_x $pair_top
+m1 -$ring_x [expr {$res_bottom - 0.75}] -$ring_x $pair_top
+m1 $ring_x [expr {$res_bottom - 0.75}] $ring_x $pair_top
 m1 -$ring_x $pair_top -12.0 $pair_top
 m1 $ring_x $pair_top 12.0 $pair_top
 
@@ -257,8 +272,8 @@ m1 $ring_x $pair_top 12.0 $pair_top
 # leave on m2 of the same length, each over one vdd stub, and the vdd strap
 # runs 1.6 um above both. vdd comes up both sides alike, so that pre_p and
 # pre_n see the same neighbours.
-set pre_exit [expr {$res_y + 12.8}]
-set vdd_top [expr {$res_y + 14.4}]
+set pre_exit [expr {$res_top + 2.55}]
+set vdd_top [expr {$res_top + 4.15}]
 foreach {k y} [list 1 $pre_exit 11 $pre_exit 2 $vdd_top 12 $vdd_top] {
     m1 [stripe $k] $res_top [stripe $k] $y
     via1 [stripe $k] $y
@@ -286,7 +301,7 @@ foreach x {-17.5 17.5} {
 # comes down the axis on m4.
 
 # StrongARM tail and input pair, below the logic row
-set clock_y [expr {$res_y + 18.5}]
+set clock_y [expr {$res_top + 8.25}]
 set arm_y [expr {$clock_y + 4.0}]
 mos M10a nfet_01v8 -0.8 $clock_y 2 0.15 1 bottom 1
 mos M10b nfet_01v8 0.8 $clock_y 2 0.15 1 bottom
@@ -376,15 +391,17 @@ proc to_vss {name} {
 
 proc net {k x1 x2} {m3 $x1 [track $k] $x2 [track $k]}
 
-# StrongARM latch
-column M16 -1 2 2 3 0.5
-column M15 1 2 2 1 0.5
-column M18 -3 1 0 6
-column M17 3 1 0 6
-column M20 -5 1 0 6
-column M19 5 1 0 6
-output M16 1 1 2
-output M15 1 2 3
+# StrongARM latch. The latch nodes cross the axis on tracks 3 and 5 with the
+# clock between them on track 4, and set and reset pass on the outer tracks 1
+# and 7, so that each node sees the same neighbours.
+column M16 -1 2 2 5 0.5
+column M15 1 2 2 3 0.5
+column M18 -3 1 0 4
+column M17 3 1 0 4
+column M20 -5 1 0 4
+column M19 5 1 0 4
+output M16 1 2 3
+output M15 1 2 5
 output M18 0 2
 output M17 0 2
 foreach {pfet nfet} {M20 M16 M19 M15} {
@@ -397,22 +414,25 @@ foreach {pfet nfet} {M20 M16 M19 M15} {
 }
 m2 [drain M20] [expr {$arm_y + 0.5}] [strip M16n 1] [expr {$arm_y + 0.5}]
 m2 [drain M19] [expr {$arm_y + 0.5}] [strip M15n 1] [expr {$arm_y + 0.5}]
-net 6 -4.5 4.5
+net 4 -4.5 4.5
 net 2 -6.5 [drain M16]
 net 2 [drain M15] 6.5
-net 1 [drain M16] 0.5
-net 3 -0.5 [drain M15]
+# latch_p's crossing runs 0.5 um past its drain, which evens out the clock's
+# coupling to the two crossings and the nodes' totals (offset 0.006 mV with
+# mismatch off, against 0.194 mV without the stub).
+net 3 [expr {[drain M16] - 0.5}] 0.5
+net 5 -0.5 [drain M15]
 
 # Set-reset latch, its input buffers and the output buffer. set and reset cross
-# the axis on tracks 5 and 7, so that track 4 stays empty and the latch nodes'
-# crossings on tracks 1 and 3 both have empty neighbours.
-foreach {name x pw nw input} {c7 -7 1 0.5 2 c8 -9 1 0.5 1 c12 -11 1 1 5 c11 -13 1 1 1 c15 -15 1 0.5 7
-        c5 7 1 0.5 2 c6 9 1 0.5 1 c10 11 1 1 7 c9 13 1 1 1 c13 15 1 0.5 5 c14 17 2 1 2} {
+# the axis on tracks 1 and 7, and the buffered latch nodes use track 6 beside
+# the StrongARM.
+foreach {name x pw nw input} {c7 -7 1 0.5 2 c8 -9 1 0.5 6 c12 -11 1 1 1 c11 -13 1 1 6 c15 -15 1 0.5 7
+        c5 7 1 0.5 2 c6 9 1 0.5 6 c10 11 1 1 7 c9 13 1 1 6 c13 15 1 0.5 1 c14 17 2 1 2} {
     column $name $x $pw $nw $input
 }
-foreach {name k} {c7 1 c8 1 c11 7 c15 2 c5 1 c6 1 c9 5 c13 2 c14 3} {output $name 1 $k}
+foreach {name k} {c7 6 c8 6 c11 7 c15 2 c5 6 c6 6 c9 1 c13 2 c14 3} {output $name 1 $k}
 output c12 0 7
-output c10 0 5
+output c10 0 1
 foreach name {c7 c8 c12 c15 c5 c6 c10 c13 c14} {to_vss $name}
 foreach {stack load} {c11 c12 c9 c10} {
     set y [expr {$logic_y - 1.5}]
@@ -420,11 +440,11 @@ foreach {stack load} {c11 c12 c9 c10} {
         [strip ${load}n 0] $dev(${load}n,bottom)
 }
 foreach sign {-1 1} {
-    net 1 [expr {$sign * 7.22}] [expr {$sign * 8.5}]
-    net 1 [expr {$sign * 9.22}] [expr {$sign * 12.5}]
+    net 6 [expr {$sign * 7.22}] [expr {$sign * 8.5}]
+    net 6 [expr {$sign * 9.22}] [expr {$sign * 12.5}]
     net 2 [expr {$sign * 15.22}] [expr {$sign * 16.5}]
 }
-net 5 -10.5 14.5
+net 1 -10.5 14.5
 net 7 -14.5 10.5
 net 3 [drain c14] 17.8
 
@@ -450,7 +470,12 @@ m2 [drain c2a] [expr {$pfet_bottom + 0.25}] [drain c2a] $clock_over
 via23 [drain c2a] $clock_over
 m4 [drain c2a] $clock_over 0 $clock_over
 m4 0 $clock_over 0 $dev(M10a,pad)
-via3 0 [track 6]
+
+# The latch nodes' gate tabs sit 0.5 um either side of the axis on tracks 3
+# and 5, too close for a via on the axis, so the clock drops to track 4 onto
+# the tabs of M18 and M17.
+m4 -2.5 [track 4] 2.5 [track 4]
+foreach x {-2.5 2.5} {via3 $x [track 4]}
 
 # enable down the left side to the tail switch
 set x [drain c4]
@@ -469,7 +494,7 @@ tie p -27.5 $vss_y 17.8 $vss_y
 tie p -3.5 $tie_y 3.5 $tie_y
 tie p -3.5 $tie_y -3.5 $vss_y
 tie p 3.5 $tie_y 3.5 $vss_y
-foreach x [list -$ring_x $ring_x] {m1 $x [expr {$res_y + 11.0}] $x $vss_y}
+foreach x [list -$ring_x $ring_x] {m1 $x [expr {$res_top + 0.75}] $x $vss_y}
 foreach x {-17.5 17.5} {
     via3 $x $vdd_top
     m4 $x $vdd_top $x $vdd_y
@@ -480,8 +505,8 @@ foreach x {-17.5 17.5} {
 # Ports
 label_port vdd m4 17.5 [expr {$vdd_top + 2.0}]
 label_port vss m1 0.0 -1.9
-label_port inp m3 -15.5 10.5
-label_port inn m3 15.5 10.5
+label_port inp m3 -16.5 10.5
+label_port inn m3 16.5 10.5
 label_port ibias m1 -8.0 $dev(M5,pad)
 label_port preamp_en m3 -24.3 [track 3]
 label_port latch_clk m3 -22.3 [track 4]

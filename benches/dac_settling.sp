@@ -1,8 +1,6 @@
 DAC settling after the bit 8 release, both sides
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/sampler.spice
-.include build/netlist/dac_driver.spice
-.include spice/dac_drivers.spice
 .include spice/cdac.spice
 
 .param vdd=1.8 vrefp=1.4 vcm=0.9 vrefn=0.4 ibias=10u

@@ -3,8 +3,6 @@
 .param vdd=1.8 vrefp=1.4 vcm=0.9 vrefn=0.4 ibias=10u
 .param period=62.5n frame=1u lsb={2/1024}
 
-.include $ROOT/spice/dac_drivers.spice
-
 * Eleven unequally spaced levels over +-0.95 V, one a frame, and the ideal
 * code of each for the first pass. The code's bits 9 to 1 set the nine
 * capacitors, and bit 0 switches nothing.

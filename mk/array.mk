@@ -1,12 +1,12 @@
-# Sampler, DAC driver and capacitor array
+# Sampler and capacitor array
 
-ARRAY_CELLS := sampler dac_driver
+ARRAY_CELLS := sampler
 ARRAY_NETLISTS := $(ARRAY_CELLS:%=$(BUILD)/netlist/%.spice)
 ARRAY_WORK := $(BUILD)/array
 ARRAY_XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 BUILD_TARGETS += $(ARRAY_NETLISTS)
-TEST_TARGETS += test-cdac test-dac-driver-params
+TEST_TARGETS += test-cdac test-dac-drivers
 
 # The cell is placed alone in a wrapper with a pin on every port, because only a
 # subcircuit below the top level gets its symbol's parameters on its .subckt line.
@@ -32,13 +32,9 @@ test-cdac:
 	$(PYTHON) spice/cdac.py $(ARRAY_WORK)/cdac.spice
 	cmp spice/cdac.spice $(ARRAY_WORK)/cdac.spice
 
-# Instance widths must reach the switches, and the defaults must stand where none is given
-.PHONY: test-dac-driver-params
-test-dac-driver-params: $(BUILD)/netlist/dac_driver.spice
+# Generated drivers against the committed copy
+.PHONY: test-dac-drivers
+test-dac-drivers:
 	@mkdir -p $(ARRAY_WORK)
-	grep -q '^\.subckt dac_driver vdd vss hold_cm up vrefp vcm vrefn out .*wrefp=1 .*wrefn=0.5 .*wcmp=1 .*wcmn=0.5' $<
-	cd $(ARRAY_WORK) && printf 'set num_threads=1\n' > .spiceinit && \
-	  SPICE_USERINIT_DIR=$(CURDIR)/$(ARRAY_WORK) $(NGSPICE) -b $(CURDIR)/tests/cases/array/driver_params.sp \
-	  > driver_params.log 2>&1
-	grep -qx 'widths = 1.6E-05 8E-06 1.2E-05 6E-06 1E-06 5E-07 1E-06 5E-07' \
-	  $(ARRAY_WORK)/driver_params.log
+	$(PYTHON) spice/dac_drivers.py $(ARRAY_WORK)/dac_drivers.spice
+	cmp spice/dac_drivers.spice $(ARRAY_WORK)/dac_drivers.spice

@@ -43,5 +43,4 @@ xdrivers vdd vss
 
 .ends jurvane_side
 
-.include $ROOT/spice/dac_drivers.spice
 .include $ROOT/spice/sar_logic.spice

@@ -271,8 +271,10 @@ class Session(unittest.TestCase):
         self.assertTrue(lines[1].startswith(".include") and lines[1].endswith('header.spice"'))
         self.assertTrue(lines[2].startswith(".include") and lines[2].endswith('cells.spice"'))
         self.assertNotIn("$ROOT", text)
-        for name in ("jurvane", "dac_drivers", "sar_logic"):
+        for name in ("jurvane", "sar_logic"):
             self.assertEqual(sum(line.startswith(f".subckt {name} ") for line in lines), 1, name)
+        # the drivers are a listed cell, so they come from signoff's netlist alone
+        self.assertFalse(any(line.startswith(".subckt dac_drivers ") for line in lines))
         self.assertIn(f'simulation="{ROOT}/build/cosim/sar_logic_cosim.so"', text)
         self.assertIn("vinput input 0 dc 0", lines)
         self.assertEqual(lines[-2:], [".end", ""])

@@ -253,8 +253,8 @@ proc fingers {w} {expr {int(ceil($w / 3.0 - 1e-9))}}
 # ---------------------------------------------------------------------------
 # One driver
 
-proc driver {row bit wrefp wrefn wcmp wcmn} {
-    global row_y row_pitch row_end line vss_strap vdd_strap cell_bottom track points
+proc driver {row wrefp wrefn wcmp wcmn} {
+    global row_y row_pitch row_end line vss_strap vdd_strap cell_top cell_bottom track points dev
     set row_y [expr {-$row * $row_pitch}]
     array unset points
 
@@ -340,7 +340,6 @@ proc driver {row bit wrefp wrefn wcmp wcmn} {
     switch_device cmn nfet_01v8_lvt $x [expr {$wcmn / $ncmn}] 0.15 $ncmn gate_cmn
 
     # bottom plate up to the top on m4
-    global dev
     set out_x [output_slot $row]
     foreach {left right} {refp cmp refn cmn} {
         set y $dev($left,bus_out)
@@ -359,7 +358,7 @@ proc driver {row bit wrefp wrefn wcmp wcmn} {
         m2 [strip $right end] $y $line(vcm) $y
         via23 $line(vcm) $y
     }
-    m4 $out_x $dev(refn,bus_out) $out_x $::cell_top
+    m4 $out_x $dev(refn,bus_out) $out_x $cell_top
 
     # inputs down to the bottom on m4
     foreach net {hold_cm up} k {0 1} {
@@ -409,10 +408,8 @@ set widths {
     1 {1 0.5 1 0.5}
     0 {1 0.5 1 0.5}
 }
-set row 0
 foreach {bit w} $widths {
-    driver $row $bit {*}$w
-    incr row
+    driver [expr {8 - $bit}] {*}$w
 }
 
 # reference lines and supply straps over the whole height

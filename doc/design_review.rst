@@ -466,3 +466,6 @@ Pair dummies on the preamplifier outputs
 
 Offset bench run time
    With the 10.2 pF input loads and the redrawn comparator, ``comparator_offset`` took about 50 s a sample in ``make check`` and 26 of its 180 CPU-minutes, which put the whole run just over its budget. Its 16 transients ran at a 20 ps largest step. At 200 ps, the step the model's decisions deck already uses, seven samples at tt moved by 10 to 15 uV each, about 1 % of the sigma and in both directions, and a sample took 5 s instead of 38 s on a quiet machine.
+
+Control section of the drivers' settling bench
+   The first version of ``driver_settling`` looped over its two drivers with ``foreach side up down`` and gave no figure, because ngspice took the words up and down for vectors of those names. Its second version failed on ``let up_grows = abs(...) > abs(...)``, where ngspice read the ``>`` inside ``let`` as a redirection of the output. Each driver now has measures of its own names, and a growing error is tested as a difference inside ``if``.

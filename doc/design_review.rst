@@ -469,3 +469,6 @@ Offset bench run time
 
 Control section of the drivers' settling bench
    The first version of ``driver_settling`` looped over its two drivers with ``foreach side up down`` and gave no figure, because ngspice took the words up and down for vectors of those names. Its second version failed on ``let up_grows = abs(...) > abs(...)``, where ngspice read the ``>`` inside ``let`` as a redirection of the output. Each driver now has measures of its own names, and a growing error is tested as a difference inside ``if``.
+
+Convert bench run time with the drawn drivers
+   With both sides' drivers extracted, ``convert`` at tt took 870 s of analysis time against 660 to 730 s a corner in the last CI run. Copies of its run deck were timed with ``rusage all`` two at a time on the same machine. Against the schematic drivers, run beside it, the deck took 936 s instead of 653 s, with 1.4 % more time points and 1.5 % more Newton iterations, so each iteration costs more, not the convergence. The drawn switches are fingers of at most 3 um, which gives 384 transistors a side instead of 324 and 300 more equations a side. The extraction adds 1444 capacitors a side, 686 of them under 0.1 fF (23 fF in all), and they take the matrix from 28,467 to 35,107 non-zeros. The same deck without the drivers' capacitors took 740 s beside 925 s with them. Without only those under 0.1 fF it took 853 s beside 833 s with none, so the small couplings between nets that no device joins cost most of the time. Nothing was shortened.

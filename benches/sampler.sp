@@ -37,7 +37,7 @@ rsample sample_source sample 50
 * sampler, array and drivers with every bottom plate on vcm
 vhold hold 0 {vdd}
 vup up 0 0
-xsampler vdd 0 in top sample sampler
+xsampler vdd 0 in top sample vrefn sampler
 xarray top bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vcm 0 cdac
 xdrivers vdd 0 hold hold hold hold hold hold hold hold hold up up up up up up up up up vrefp vcm vrefn
 + bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dac_drivers

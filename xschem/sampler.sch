@@ -14,11 +14,15 @@ With the pfet opening first, its charge ran
 back through the nfet by an amount that
 depended on the input, which bowed the
 residue by 0.55 LSB at tt.} -560 -60 0 0 0.25 0.25 {}
-T {LVT pair with bodies on the rails. The pfet's gate
-area sets the bow that is left, so it is 56 um and
-the nfet, at 85 um, carries the middle of the range,
-where the track time constant is longest. Both scale
-with the 3 um array unit.
+T {LVT pair. The nfet sits in a deep n-well on vdd
+with its p-well on the pwell port (vrefn at every
+instance), so it keeps little body effect in the
+middle of the range, where the gate is weakest.
+The pfet's n-well stays on vdd, because on vrefp it
+leaks during the hold and conducts at power-up.
+The pfet's gate area sets the bow that is left, so
+it is 56 um, and the nfet, at 85 um, carries the
+middle of the range. Both scale with the 3 um unit.
 pfet_01v8_lvt needs L >= 0.35 um.
 out is on the smaller drains.} 120 -60 0 0 0.25 0.25 {}
 N -280 -220 -280 -150 {lab=stage1}
@@ -31,6 +35,7 @@ C {iopin.sym} -600 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=in}
 C {iopin.sym} -600 -210 0 0 {name=p4 lab=out}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=sample}
+C {iopin.sym} -600 -150 0 0 {name=p6 lab=pwell}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -250 0 0 {name=M1
 L=0.15
 W=12
@@ -148,7 +153,7 @@ C {lab_pin.sym} 280 -250 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -120 0 0 {name=l15 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 280 -150 0 1 {name=l16 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 -90 0 1 {name=l17 sig_type=std_logic lab=in}
-C {lab_pin.sym} 280 -120 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -120 0 1 {name=l18 sig_type=std_logic lab=pwell}
 C {lab_pin.sym} 520 -280 0 1 {name=l19 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 520 -220 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 -280 0 1 {name=l21 sig_type=std_logic lab=gate_n}

@@ -77,8 +77,10 @@ while index < 11
   end
   let index = index + 1
 end
+echo "# level_v tau_ns" > sampler_tau.txt
 if tau_failed = 1
   echo "sampler: a time constant measure failed"
+  echo "failed time-constant measure" >> sampler_tau.txt
 else
   let peak = 0
   let index = 1
@@ -96,6 +98,15 @@ else
   echo "tau_max_ns = $&tau_max_ns"
   echo "tau_peak_v = $&tau_peak_v"
   echo "tau in ns at 0.4 to 1.4 V: $&tau_ns"
+
+  * levels for the post script's even part and third harmonic
+  let index = 0
+  while index < 11
+    let level_now = levels[index]
+    let tau_now = tau_ns[index]
+    echo "$&level_now $&tau_now" >> sampler_tau.txt
+    let index = index + 1
+  end
 end
 
 * Eight samples of the sine, each held through its conversion. This run needs

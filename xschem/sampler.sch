@@ -7,7 +7,6 @@ E {}
 T {Gate buffer} -360 -360 0 0 0.4 0.4 {}
 T {pfet gate, one inverter later} -360 60 0 0 0.3 0.3 {}
 T {Switch} 120 -360 0 0 0.4 0.4 {}
-T {Estimated wire loads} 480 -360 0 0 0.4 0.4 {}
 T {The nfet opens two inverters after sample
 falls and the pfet three, about 0.1 ns later.
 With the pfet opening first, its charge ran
@@ -120,21 +119,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/capa.sym} 520 -250 0 0 {name=C1
-m=1
-value=3f
-footprint=1206
-device="estimated wire load"}
-C {devices/capa.sym} 600 -250 0 0 {name=C2
-m=1
-value=2f
-footprint=1206
-device="estimated wire load"}
-C {devices/capa.sym} 680 -250 0 0 {name=C3
-m=1
-value=5f
-footprint=1206
-device="estimated wire load"}
 C {lab_pin.sym} -320 -250 0 0 {name=l1 sig_type=std_logic lab=sample}
 C {lab_pin.sym} -280 -280 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 -250 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -154,12 +138,6 @@ C {lab_pin.sym} 240 -120 0 0 {name=l15 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 280 -150 0 1 {name=l16 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 -90 0 1 {name=l17 sig_type=std_logic lab=in}
 C {lab_pin.sym} 280 -120 0 1 {name=l18 sig_type=std_logic lab=pwell}
-C {lab_pin.sym} 520 -280 0 1 {name=l19 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 520 -220 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 -280 0 1 {name=l21 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 600 -220 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 -280 0 1 {name=l23 sig_type=std_logic lab=out}
-C {lab_pin.sym} 680 -220 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -300 120 0 0 {name=M7
 L=0.15
 W=4

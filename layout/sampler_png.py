@@ -1,0 +1,32 @@
+# Picture of the sampler layout: klayout -zz -rd gds=IN.gds -rd png=OUT.png -r layout/sampler_png.py
+
+import os
+import sys
+
+import pya
+
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+
+# Implants and markers hide the devices, so only the wells, diffusion, poly
+# and the wiring layers are shown. The deep n-well (64/18) is the point of
+# this cell, so it stays in.
+shown = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
+layout = view.cellview(0).layout()
+item = view.begin_layers()
+while not item.at_end():
+    node = item.current()
+    info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
+    node.visible = info is not None and (info.layer, info.datatype) in shown
+    item.next()
+
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, 800, 680)
+if not os.path.getsize(png):
+    sys.exit(f"no picture written to {png}")

@@ -2,7 +2,7 @@
 # Outside CI, because it adds about ten minutes on 8 cores.
 
 CROSSING_CORNERS := ss_cold_rc_low,ff_hot_low_supply,ss_hot_rc_low,ff_cold_rc_high
-CROSSING_BENCHES := comparator_delay sampler dac_settling residue
+CROSSING_BENCHES := comparator_delay sampler dac_settling residue power_up
 CROSSING_JOBS ?= $(shell nproc)
 
 .PHONY: crossings

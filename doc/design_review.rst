@@ -34,7 +34,7 @@ Findings
      - The sampler was sized for a DC step, not for a sine near Nyquist. A 10 ns spread of the track time constant gives a third harmonic of -42 dBc at 500 kHz.
      - serious
      - The track time constant may vary by at most 0.6 ns over 0.4 to 1.4 V at every corner. The switch gets its linearity from width and low-Vt devices.
-     - ``sampler`` bench at every corner (``tau_spread_ns``, row ``sampler_tau_spread``, pending as out of reach), and the model's level-dependent track time constant.
+     - ``sampler`` bench at every corner (``tau_spread_ns``, row ``sampler_tau_spread``, listed in signoff/pending as unmet after three eleven-level attempts; the even part about 0.9 V is held by the sampler's own row ``sampler_tau_even``), and the model's level-dependent track time constant.
    * - 5
      - The planted layout fault could not fail any row, because the kit's mismatch has no position term and the end-point fit removes a systematic offset.
      - serious
@@ -351,6 +351,167 @@ The four corners of ``make check`` tie the passives to the transistors (high at 
 
 Every block works at every crossing, and every row met at the four corners of ``make check`` is met here too. The preamplifier gain comes closest to its row at ss_hot_rc_low (7.78 against 7). The time-constant spread misses as it does at the corners of ``make check``.
 
+``make crossings`` also runs ``power_up`` (``benches/power_up.sp``), because the references come from outside and can be absent while vdd is up. The deck holds one input at 1.4 V and the other at 0.4 V through 200 ohm, keeps vdd present and the references at 0 V for 3 us, and then ramps them to their values over 1 us. Both samplers track, hold, track and hold again, with every bottom plate on vcm. Once the plates have settled they pass no direct current, so whatever an input still supplies is what could reach a reference through a junction. The row ``power_up_input`` of the crossings configuration holds the largest such input current, over four settled windows, to 1 nA, the leakage that the hold budget allows. ``signoff sim signoff/crossings/crossings.toml power_up --corner ss_cold_rc_low,ff_hot_low_supply,ss_hot_rc_low,ff_cold_rc_high -j 1`` on commit 7f86e88 (drawn 85 um sampler, extracted array) gave 0.043, 0.143, 0.143 and 0.040 nA, and the reference currents stayed under 0.3 nA in every window. With the pfet's well on vrefp the same case drew 1.6 to 1.9 mA in the plan's review.
+
+Sampler redesign for the track time constant
+--------------------------------------------
+
+The converter's row ``sampler_tau_spread`` holds the one-sided spread of the sampler's track time constant over the eleven levels from 0.4 to 1.4 V to 0.6 ns. In the differential converter only the even part about 0.9 V, (tau(0.9 + x) + tau(0.9 - x)) / 2, makes a third harmonic. So ``sampler`` now also prints the spread of that even part for x = 0 to 0.5 V (``tau_even_spread_ns``) and the third harmonic it predicts for a -0.5 dBFS sine at 484 kHz (``tau_hd3_dbc``). ``benches/sampler_tau_post.py`` projects the differential error -omega tau_even(A sin t) cos t onto the third harmonic, with tau interpolated linearly between the eleven levels. For an even part that grows as x squared this gives omega d_tau / 4, and ``tests/test_sampler_tau_post.py`` checks that answer, that the odd part is ignored, and that broken input fails.
+
+The sampler's own configuration (``signoff/sampler.toml``) holds the even part to 0.6 ns at every corner on the drawn sampler, into a kit MIM of one array side's size (row ``sampler_tau_even``, bench ``sampler_tau``). The MIM is 73.4 x 73.4 um, 10.82 pF at tt. That is the extracted array's total top-plate capacitance with every bottom plate held, read as the known charge over the floating top plate's step in a run of the ``cdac_weights`` deck at tt (the bench prints only its 21.5 fF parasitic part).
+
+Three attempts were made, each measured at all eleven levels and four corners with ``signoff sim signoff/jurvane.toml sampler --corner C -j 1`` on the schematic sampler and the extracted array, comparator and arrays of the converter benches. Before them, the CI run of commit 679f9fe gave 2.54 ns at ss_cold (peak at 1.0 V) and 0.87 to 2.10 ns at the other corners.
+
+Attempt 1 put the nfet in a deep n-well on vdd with its p-well on a new port, ``pwell``, tied to vrefn at every instance. The pfet's well stays on vdd. Attempt 2 widened the nfet from 85 to 120 um (24 fingers of 5 um) and its gate buffer from 6/3 to 8/4 um, so that gate_n keeps its edge. Attempt 3 widened the nfet to 170 um (34 fingers) with a 12/6 um buffer. Attempt 1 ran on commit 0775703 with the schematic's estimated wire loads (3, 2 and 5 fF), attempts 2 and 3 on the same cell without them. Its even part and third harmonic at tt, ss_cold and ss_hot were computed by the post script from the eleven time constants that the bench printed, because it ran before the post script was wired in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10
+
+   * - Figure (limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Attempt 1: one-sided spread, ns (at most 0.6), and its peak
+     - 1.30 at 1.2 V
+     - 2.19 at 1.1 V
+     - 2.00 at 1.1 V
+     - 0.86 at 1.4 V
+   * - Attempt 1: even-part spread, ns
+     - 0.43
+     - 0.60
+     - 0.41
+     - 0.32
+   * - Attempt 1: predicted third harmonic, dBc
+     - -69.1
+     - -68.0
+     - -92.6
+     - -70.4
+   * - Attempt 1: held plate drift, LSB (at most 0.1)
+     - 0.003
+     - 0.001
+     - 0.004
+     - 0.007
+   * - Attempt 1: residue deviation, LSB (at most 0.3)
+     - 0.247
+     - 0.119
+     - 0.201
+     - 0.124
+   * - Attempt 1: convert gain error, % (at most 4.8)
+     - 2.67
+     - 2.15
+     - 2.28
+     - 3.40
+   * - Attempt 1: convert DC error, LSB
+     - 0.35
+     - 0.11
+     - 0.34
+     - 0.29
+   * - Attempt 2: one-sided spread, ns, and its peak
+     - 1.30 at 1.2 V
+     - 2.22 at 1.1 V
+     - 1.97 at 1.1 V
+     - 0.88 at 1.4 V
+   * - Attempt 2: even-part spread, ns
+     - 0.49
+     - 0.50
+     - 0.52
+     - 0.35
+   * - Attempt 2: predicted third harmonic, dBc
+     - -67.2
+     - -73.5
+     - -73.8
+     - -70.2
+   * - Attempt 2: held plate drift, LSB
+     - 0.005
+     - 0.004
+     - 0.006
+     - 0.009
+   * - Attempt 3: one-sided spread, ns, and its peak
+     - 1.29 at 1.2 V
+     - 2.23 at 1.1 V
+     - 1.95 at 1.2 V
+     - 0.88 at 1.4 V
+   * - Attempt 3: even-part spread, ns
+     - 0.52
+     - 0.65
+     - 0.60
+     - 0.38
+   * - Attempt 3: predicted third harmonic, dBc
+     - -65.9
+     - -88.7
+     - -68.7
+     - -70.4
+   * - Attempt 3: held plate drift, LSB
+     - 0.010
+     - 0.004
+     - 0.009
+     - 0.015
+
+The deep n-well took 0.35 ns off the worst one-sided spread and moved its peak from 1.0 to 1.1 V, where the pfet carries most of the current. A wider nfet does not reach that peak: at 1.1 V and 1.71 V its gate has about 0.6 V left over a source 0.7 V above its well, and 120 or 170 um moved the worst spread by less than 0.05 ns. The one-sided row stays unmet within the plan's limits, because the pfet can be neither wider nor on another well. The even part is another matter. Attempt 2 lowers its worst corner from 0.60 ns (ss_cold) to 0.52 ns (ss_hot). At ss_cold the nfet still conducts at 1.0 V, so 120 um took the time constant there from 4.93 to 4.72 ns, and the even part's peak at x = 0.1 V came down with it. At 170 um the time constant at 0.9 V fell as well (3.64, 3.40 and 3.22 ns for the three widths), to below the even part's value at x = 0.5 V, and the spread from the centre to the peak at x = 0.2 V, which the pfet sets, grew to 0.65 ns.
+
+Attempt 2 was then drawn as well, and on its extraction ``residue`` read 0.377 LSB at tt against the 0.3 LSB row, where the drawn attempt 1 reads 0.287 LSB (0.12 to 0.18 LSB at ss_cold and ff_hot for both). Its gain error in ``convert`` was 3.19 % at tt and 4.01 % at ff_hot. The wider switch couples more of the input onto the held plate (13.5 fF from in to out against 10.6 fF, see below), and the residue bench changes its input while the array holds. So attempt 1, the 85 um nfet in its deep n-well, is kept. Its even part misses the sampler's own row at ss_cold by 0.014 ns and is listed in signoff/pending.
+
+The drawn sampler (``layout/sampler.tcl``, ``doc/sampler_layout.png``) measures 24.1 by 20.2 um (487 um2). The nfet's 17 fingers sit in the isolated p-well in the middle of the deep n-well, with a p-well tap strip on each side joined to the ``pwell`` port on m2, and an n-well ring on vdd laps the deep well's edge. The pfet stands beside it in an n-well joined to the ring, and the four gate inverters form a row underneath, closed by a substrate tie on vss that also runs round the deep well and the pfet. With the drawn sampler in every converter bench (commit 93d420f, 85 um nfet, extracted arrays and comparator) the figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10
+
+   * - Figure (limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - one-sided spread, ns (at most 0.6, listed), and its peak
+     - 1.23 at 1.2 V
+     - 2.18 at 1.0 V
+     - 1.95 at 1.1 V
+     - 0.80 at 1.4 V
+   * - even-part spread in ``sampler``, ns
+     - 0.40
+     - 0.65
+     - 0.39
+     - 0.29
+   * - predicted third harmonic, dBc
+     - -70.3
+     - -66.8
+     - -89.1
+     - -71.1
+   * - sampler's own row ``sampler_tau_even`` into the MIM, ns (at most 0.6)
+     - 0.40
+     - 0.61 (listed)
+     - 0.37
+     - 0.31
+   * - held plate drift, LSB (at most 0.1, listed)
+     - 0.74
+     - 0.63
+     - 0.63
+     - 0.87
+   * - residue deviation, LSB (at most 0.3)
+     - 0.287
+     - 0.129
+     - 0.248
+     - 0.082
+   * - convert gain error, % (at most 4.8)
+     - 2.80
+     - 2.25
+     - 2.36
+     - 3.51
+   * - convert DC error, LSB (at most 1 at tt, 2)
+     - 0.48
+     - 0.05
+     - 0.34
+     - 0.20
+   * - 256-unit step left at 28 ns, LSB (at most 0.25)
+     - 0.0001
+     - 0.006
+     - 0.001
+     - 0.0001
+
+The held plate now drifts by 0.63 to 0.87 LSB against 0.1 LSB, because the drawn switch couples its input to its output by 10.6 fF (see the design failures below). Every switch finger has a source and a drain strip side by side, so the coupling grows with the switch's width and can't be drawn away inside the cell. It needs cancellation at the top level, an equal capacitor from each input to the other side's top plate, and it is listed in signoff/pending until then. The ``convert`` DC error at tt rose from 0.35 to 0.48 LSB with the drawn sampler, within its 1 LSB row.
+
 Design failures met on the way
 ------------------------------
 
@@ -466,3 +627,9 @@ Pair dummies on the preamplifier outputs
 
 Offset bench run time
    With the 10.2 pF input loads and the redrawn comparator, ``comparator_offset`` took about 50 s a sample in ``make check`` and 26 of its 180 CPU-minutes, which put the whole run just over its budget. Its 16 transients ran at a 20 ps largest step. At 200 ps, the step the model's decisions deck already uses, seven samples at tt moved by 10 to 15 uV each, about 1 % of the sigma and in both directions, and a sample took 5 s instead of 38 s on a quiet machine.
+
+p-well taps turned into n-taps
+   The first sampler layout painted the n-well ring as one rectangle over the deep well and then erased its middle. In Magic, n-well painted over psd turns it into nsd, so the isolated p-well's taps, drawn before the ring, came out as n-taps, and Magic's full rules found N-tap area and N-well overlap faults on them. The taps are now drawn after the ring.
+
+Input coupled onto the held plate by the drawn switch
+   With m1 down the whole length of every source and drain strip, the extraction put 22.9 fF between in and out of the 85 um nfet and 56 um pfet, about 0.2 % of the top plate. An open switch then passes that share of the moving input onto the held plate. The generator now puts m1 only on the upper 45 % of the in strips and the lower 45 % of the out strips, where the buses take them, which left 10.6 fF. With no m1 on the strips at all it was still 9.5 fF, because most of it sits between the local interconnect strips that every finger needs. On that layout ``sampler`` read a held-plate drift of 0.63 LSB at ss_cold and 0.87 LSB at ff_hot against the schematic's 0.001 and 0.007 LSB (see the pending row for ``hold_drift``).

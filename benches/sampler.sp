@@ -35,7 +35,7 @@ rsample sample_source sample 50
 * sampler, array and drivers with every bottom plate on vcm
 vhold hold 0 {vdd}
 vup up 0 0
-xsampler vdd 0 in top sample sampler
+xsampler vdd 0 in top sample vrefn sampler
 xarray top bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vcm 0 cdac
 xdrivers vdd 0 hold hold hold hold hold hold hold hold hold up up up up up up up up up vrefp vcm vrefn
 + bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dac_drivers
@@ -75,8 +75,10 @@ while index < 11
   end
   let index = index + 1
 end
+echo "# level_v tau_ns" > sampler_tau.txt
 if tau_failed = 1
   echo "sampler: a time constant measure failed"
+  echo "failed time-constant measure" >> sampler_tau.txt
 else
   let peak = 0
   let index = 1
@@ -94,6 +96,15 @@ else
   echo "tau_max_ns = $&tau_max_ns"
   echo "tau_peak_v = $&tau_peak_v"
   echo "tau in ns at 0.4 to 1.4 V: $&tau_ns"
+
+  * levels for the post script's even part and third harmonic
+  let index = 0
+  while index < 11
+    let level_now = levels[index]
+    let tau_now = tau_ns[index]
+    echo "$&level_now $&tau_now" >> sampler_tau.txt
+    let index = index + 1
+  end
 end
 
 * Eight samples of the sine, each held through its conversion. This run needs

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits, and a third reading of the first landing's measurements raised cases 12 to 19. Cases 20 to 23 came up while the model and the logic's own benches were built, and cases 24 to 33 from a fourth reading before the arrays were drawn.
+The plan was read against the specification before any design work, three times, each reading hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. Only faults with a concrete failing case were kept. Each of findings 1 to 9 was fixed in the plan before the first circuit was drawn, and no requirement was eased. A second reading of the plan raised cases 10 and 11, which were checked by simulation on the first-cut circuits, and a third reading of the first landing's measurements raised cases 12 to 19. Cases 20 to 23 came up while the model and the logic's own benches were built, and cases 24 to 33 from a fourth reading before the arrays were drawn. Cases 34 to 42 came from a fifth reading before the samplers and drivers were drawn.
 
 Findings
 --------
@@ -238,6 +238,66 @@ A fourth reading took the measurements of the landed converter and the plan's ne
      - minor
      - The Makefile names ``all`` as its default goal.
      - ``.ci/run`` builds with ``make check``, and ``make`` on a clean clone builds every target of ``make all``.
+
+Cases from the review of the drawn front end
+--------------------------------------------
+
+A fifth reading took the measurements of the converter with drawn arrays, a DC sweep of the sampler with other bodies and widths, lone-unit extractions of the array and sensitivities of the extracted comparator, and raised the cases below. Cases 35 and 36 are the plan's own review findings on the wells and the pfet's width, entered with the plan's fixes. Each run named is one of ``make check`` unless another command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 34
+     - The out-of-reach claim for the track time-constant spread rested on three attempts measured at 0.4, 0.9 and 1.4 V only, and static body bias was never tried. A DC sweep at ss_cold gave 2.09 ns with the nfet's p-well on vrefn against 2.54 ns as landed.
+     - serious
+     - Three attempts were measured at all eleven levels and four corners (Sampler redesign for the track time constant, below): the nfet in a deep n-well on vdd with its p-well on vrefn, then the nfet widened to 120 and 170 um. The first took the worst one-sided spread from 2.54 to 2.19 ns and is kept. The peak near 1.1 V belongs to the pfet, which cases 35 and 36 forbid to widen or to move onto another well, so the row stays unmet and printed, with its three records (``out_of_reach``). The even part about 0.9 V, which sets the third harmonic, is held by the sampler's own row.
+     - ``sampler`` at every corner (row ``sampler_tau_spread``, listed in signoff/pending), the sampler's own row ``sampler_tau_even`` on its extraction (``signoff/sampler.toml``), and Sampler redesign for the track time constant below.
+   * - 35
+     - With the pfet's n-well on vrefp, the off pfet's gate sits only vdd - 1.4 V above a plate held at 1.4 V with no body effect left. It leaked 0.51 one-sided LSB over the hold at ff_hot and 3.7 LSB at ff, 1.71 V and 100 C, and with vrefp absent at power-up the p+/n-well junction took 1.6 to 1.9 mA from an input at 1.4 V.
+     - serious
+     - The pfet's n-well stays on vdd. Only the nfet moves, into a deep n-well on vdd with its p-well on vrefn, whose junction stays reverse biased over 0.4 to 1.4 V and at power-up with the references at 0 V.
+     - ``sampler`` at every corner (row ``hold_drift``), and the power-up case ``power_up`` of ``make crossings`` (signoff/crossings/crossings.toml).
+   * - 36
+     - A pfet four times as wide (224 um) took the sampler's share of the gain error at ff_hot from 1.98 to 5.87 % (0.53 LSB of bow), and dummy halves, whose channels conduct during the hold, to 6.69 %.
+     - serious
+     - No wider pfet and no dummies. The nfet's p-well on vrefn alone kept the share at 2.04 % with a bow of 0.07 LSB.
+     - ``convert`` (row ``gain_error_limit``) and ``residue`` (row ``residue_linearity``) at every corner.
+   * - 37
+     - The one-sided spread over the eleven levels overstates the even part of the time constant about 0.9 V, which alone makes the third harmonic in the differential converter. At ss_cold the plan's rule on 2.54 ns predicts -54.3 dBc, where the transistors gave -63.3 dBc.
+     - minor
+     - The row is kept as it is, because it bounds the even part from above. ``sampler`` also prints the even part's spread (``tau_even_spread_ns``) and the third harmonic that it predicts at 484 kHz for a -0.5 dBFS sine (``tau_hd3_dbc``), and the sampler's own configuration holds the even part to 0.6 ns.
+     - ``sampler`` at every corner (stretch rows ``sampler_tau_even`` and ``sampler_hd3``), ``sampler_tau`` in ``signoff/sampler.toml``.
+   * - 38
+     - Magic does not see that capm shields metal 4 from the metal 3 bottom plate under it. With a 2.61 um metal 4 pad on every unit the extraction put 319 fF between the top plate and bot8's 256 units (1.25 fF a unit), about 0.44 pF a side that the silicon does not have, so the input capacitance read 11.02 pF, the gain error about 4 % of itself low and the time-constant spread about 4 % high.
+     - moderate
+     - Each unit is contacted by one via3 under a metal 4 strap of 0.33 um, the narrowest that the via3 enclosure allows. The array extraction then gives 165 fF to bot8 (0.645 fF a unit), and a lone unit with one row pitch of strap 0.50 fF, of which 0.45 fF lies over capm. README states these as an over-estimate of up to about 0.23 pF a side.
+     - ``signoff run signoff/cdac.toml`` (extraction) and ``make cdac-unit-coupling`` on commit 293f55c.
+   * - 39
+     - The array row ran with no mismatch and its 0.5 LSB limit was 30 times its reading, so it would have passed the -0.26 LSB lane defect of the middle columns. Six seeds at tt had given 0.015 to 0.055 LSB.
+     - moderate
+     - ``array_dnl`` is held to 0.1 LSB in every one of 30 fixed-seed mismatch samples at tt. Its worst sample read 0.098 LSB (sample 9) and the planted unit fault 1.88 to 1.99 LSB in every sample.
+     - ``cdac_weights`` in ``signoff/cdac.toml`` (row ``array_dnl``, fault ``fault_array_unit_bit``).
+   * - 40
+     - ``startup_error_mv`` was read 25 ns after preamp_en with -0.5 V at the input, so it showed the preamplifier's recovery from saturation (2.64 mV at ss_hot) and said nothing of the first decision, which is taken near balance.
+     - minor
+     - ``comparator_startup`` enables the preamplifier from its off state with the conversion's timing at +1 mV and -1 mV and refers the output's distance from its settled value 25 ns later to the input. It is held to a quarter LSB (488 uV), because only the first decision sees it and no later bit corrects it.
+     - ``comparator_startup`` at every corner on the extraction, row ``startup_error`` in ``signoff/comparator.toml``.
+   * - 41
+     - latch_n coupled 0.432 fF to set and latch_p 0.347 fF, a systematic 0.147 mV at 1.76 mV per fF. The drawn load of six stripes with their heads was 32.0 kohm at ss_hot, over the plan's 30.5 kohm bound, while the schematic's single resistor gave 30.45 kohm, and the output common mode at ss_hot (1.107 V) had no row. The inp gate track ran 1 um from the pre_n bus (3.6 fF, inn to pre_p 3.7 fF), which the preamplifier's gain multiplies about 11 times.
+     - minor
+     - The latch nodes cross on tracks 3 and 5 about the clock on track 4, with set and reset on the outer tracks, and latch_p's crossing runs 0.5 um past its drain to even out the clock's coupling. The schematic holds the six stripes of 17.56 um in series as drawn (30.49 kohm at ss_hot), and the row ``preamp_output_cm`` holds the common mode to 1.1 V at every corner. A vss track on metal 2 between each near gate track and its output bus, and the inputs' metal 3 2 um outside the outputs, bring the gate couplings to 2.41 and 2.44 fF. The systematic offset with mismatch off fell from 0.148 to 0.006 mV.
+     - ``comparator_delay`` and ``comparator_noise`` at every corner, rows ``preamp_gain``, ``preamp_output_cm`` and ``decision_time``; LVS of ``signoff/comparator.toml``.
+   * - 42
+     - The samplers and drivers were schematics with estimated wire loads in a hard block.
+     - serious
+     - Both are drawn in Magic Tcl (``layout/sampler.tcl`` and ``layout/dac_drivers.tcl``), each with its own analog configuration and one row of its own, and every converter bench simulates their extractions. The drivers of one side are one cell, ``dac_drivers``, in place of the parameterised driver, because each bit's widths differ.
+     - ``signoff/sampler.toml`` (row ``sampler_tau_even``) and ``signoff/dac_drivers.toml`` (row ``driver_settling``): DRC, LVS and extraction; ``convert``, ``residue``, ``carries``, ``sampler``, ``dac_settling``, ``model`` and ``agreement`` on the extractions.
 
 Offset with 200 samples
 -----------------------
@@ -607,7 +667,7 @@ Widening before inversion
    The logic bench first reported 2217 false failures on hold_cm, because ``10'(~released)`` widens the 9-bit vector before it inverts it and so sets bit 9. The expression is now ``{1'b0, ~released}``.
 
 Bottom lanes in the array's middle columns
-   The two middle columns of the array hold bits 5 to 0 and the dummy, six nets each. With a met2 lane for each net running the height of the column, every lane picked up about the same coupling to the top plate in the gaps between units, whatever its bit's unit count, and ``cdac_weights`` put the carry into bit 5 at -0.26 LSB. Each unit there now has a met2 tile of its own, which drops to a met1 lane underneath, so every unit of every bit sees the same wiring. That extraction gave each unit about 1.25 fF between its plates, and most of it was the false coupling through capm that case 37 removed. The worst carry is now 0.016 LSB at ff_hot.
+   The two middle columns of the array hold bits 5 to 0 and the dummy, six nets each. With a met2 lane for each net running the height of the column, every lane picked up about the same coupling to the top plate in the gaps between units, whatever its bit's unit count, and ``cdac_weights`` put the carry into bit 5 at -0.26 LSB. Each unit there now has a met2 tile of its own, which drops to a met1 lane underneath, so every unit of every bit sees the same wiring. That extraction gave each unit about 1.25 fF between its plates, and most of it was the false coupling through capm that case 38 removed. The worst carry is now 0.016 LSB at ff_hot.
 
 Substrate node under the array
    The first drawn array had no substrate contact, and Magic's extraction gave a substrate node of its own with 40 fF to the top plate. A substrate tap under the top row of the ring now ties it to vss, and the top plate's capacitance to vss is 21.5 fF.

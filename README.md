@@ -96,9 +96,9 @@ The `agreement` bench runs the same block simulations, converts the eight DC lev
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic device generators at hand-written coordinates and wires them with plain boxes. The preamplifier and the latch share one vertical axis of symmetry. At the bottom is the tail mirror, with the diode in the middle, two units on each side and a dummy at each end. Above it are the tail switch and the input pair, whose 24 fingers of 4 x 0.5 um form a cross-coupled ABBA in two rows with a dummy at each row end. The dummies' gates are tied off to vss (M51 and M52), because dummies shorted to the preamplifier's outputs slowed their recovery from a large input. The load resistors follow as 14 stripes in the order D A B B A A B B A A B B A D, six stripes in series for each load. pre_p and pre_n leave the loads on equal wiring under a vdd strap drawn symmetrically about the axis. The latch sits on top, with the StrongARM in the middle, the two halves of the set-reset latch mirrored on either side of it and the clock and enable buffers at the left end. The clock comes down the axis on metal 4, because a fraction of a femtofarad of unequal clock coupling onto the latch nodes was enough to turn a 1 mV decision (see the design review).
+The comparator is drawn by `layout/comparator.tcl`, which places the kit's Magic device generators at hand-written coordinates and wires them with plain boxes. The preamplifier and the latch share one vertical axis of symmetry. At the bottom is the tail mirror, with the diode in the middle, two units on each side and a dummy at each end. Above it are the tail switch and the input pair, whose 24 fingers of 4 x 0.5 um form a cross-coupled ABBA in two rows with a dummy at each row end. The dummies' gates are tied off to vss (M51 and M52), because dummies shorted to the preamplifier's outputs slowed their recovery from a large input. A vss track on metal 2 runs between each pair row's near gate track and the output bus beside it, and the inputs' metal 3 runs 2 um outside the outputs', because the preamplifier's gain multiplies any coupling from its outputs back onto the top plates about eleven times. The load resistors follow as 14 stripes of 17.56 um in the order D A B B A A B B A A B B A D, six stripes in series for each load, and the schematic holds the same six stripes with their heads, 30.49 kohm at ss_hot. pre_p and pre_n leave the loads on equal wiring under a vdd strap drawn symmetrically about the axis. The latch sits on top, with the StrongARM in the middle, the two halves of the set-reset latch mirrored on either side of it and the clock and enable buffers at the left end. The clock comes down the axis on metal 4, because a fraction of a femtofarad of unequal clock coupling onto the latch nodes was enough to turn a 1 mV decision (see the design review). Across the axis the latch nodes cross on tracks 3 and 5 on either side of the clock on track 4, with set and reset on the outer tracks 1 and 7, and latch_p's crossing runs 0.5 um past its drain so that both nodes see the same clock coupling.
 
-`make` writes build/layout/comparator.gds, and `make comparator-picture` redraws the picture above from it. The comparator's own configuration, `signoff/comparator.toml`, holds the layout to DRC, LVS and the decision-time row on the extraction.
+`make` writes build/layout/comparator.gds, and `make comparator-picture` redraws the picture above from it. The comparator's own configuration, `signoff/comparator.toml`, holds the layout to DRC, LVS and the decision-time row on the extraction, with two rows of our own at every corner: the preamplifier's output common mode (at least 1.1 V, so that the latch's input pair has its headroom at ss_hot) and its start-up (`comparator_startup`: the preamplifier is enabled from its off state with the conversion's timing at +1 mV and -1 mV, and the output's distance from its settled value 25 ns later, referred to the input, must stay under a quarter LSB, 488 uV, because only the first decision sees it).
 
 ## Capacitor array layout
 

@@ -1,12 +1,4 @@
 # DAC drivers of one array side (cell dac_drivers), run by Magic in batch from the folder that gets dac_drivers.gds
-#
-# One row a driver, bit 8 at the top, in the style of the comparator's logic
-# row: pfets over nfets, one gate a column, nets on m3 tracks in the gap
-# between them. The four switches sit at the right end of each row. The bottom
-# plate of each bit leaves upwards on m4 at the right, beside the vrefp, vrefn
-# and vcm lines, and hold_cm and up come in from below on m4 at the left, so
-# the side facing the array carries the bottom plates and references and the
-# opposite side the inputs.
 
 drc off
 load dac_drivers -silent

@@ -112,6 +112,22 @@ The bottom plates are metal 3, each with a strip below its capm that carries the
 
 One side measures 81.1 by 170.5 um (13,836 um2), 27,672 um2 for both. `make` writes build/layout/cdac.gds, and `make cdac-picture` redraws the picture above from it. The array's own configuration, `signoff/cdac.toml`, holds the layout to DRC, LVS and extraction, and holds the row `array_dnl` on the extraction in every one of 30 mismatch samples at tt, at most 0.1 LSB. The `cdac_weights` bench sets the top plate to vcm with an initial condition and leaves it floating, then moves each of the ten groups (the nine bits and the dummy unit) from vcm to vrefp in turn, through 50 ohm with 100 ps edges. A group's weight is its top-plate step as a share of the sum of all ten steps, times 512, so the top plate's own parasitic cancels. The step at the carry into bit k is that bit's weight less the sum of every lower group, which is zero for an ideal array, and `array_dnl_lsb` is its largest magnitude over bits 1 to 8. A known charge pushed into the floating top plate at the end gives the absolute scale, from which the bench prints `top_parasitic_ff`, the top plate's capacitance to nodes that do not switch.
 
+## Sampler layout
+
+![Sampler layout](doc/sampler_layout.png)
+
+Each input has one sampler, drawn by `layout/sampler.tcl` and placed twice at the top level. The nfet's 17 fingers of 5 um sit in an isolated p-well in the middle of a deep n-well, with a p-well tap strip on each side joined to the port `pwell`, which the top level ties to vrefn. An n-well ring on vdd laps the deep well's edge. The pfet's 8 fingers of 7 um stand beside it in an n-well joined to the ring, and the four gate inverters form a row underneath, closed by a substrate tie on vss that also runs round the deep well and the pfet. Both switches carry metal 1 on the upper part of their in strips and the lower part of their out strips only, where the buses pick them up, because full-length metal on every strip coupled in to out by 22.9 fF.
+
+With its p-well on vrefn the nfet keeps a source-to-body voltage of at most 0.5 V over the 0.4 to 1.4 V range, so it loses most of its body effect in the middle of the range where the gate is weakest, and its junctions stay reverse biased over the whole range and at power-up with the references at 0 V. The pfet's well stays on vdd, because on vrefp its off gate would sit only vdd - 1.4 V above a plate held at 1.4 V. One sampler measures 24.1 by 20.2 um (487 um2). `make` writes build/layout/sampler.gds, and `make sampler-picture` redraws the picture above. The sampler's own configuration, `signoff/sampler.toml`, holds the layout to DRC, LVS and extraction and holds the row `sampler_tau_even` (below) on the extraction.
+
+## Driver layout
+
+![Driver layout, one side](doc/dac_drivers_layout.png)
+
+The nine drivers of one array side are one cell, `dac_drivers`, drawn by `layout/dac_drivers.tcl` and placed twice at the top level. Its schematic, `spice/dac_drivers.spice`, is typed out by `spice/dac_drivers.py`, because each bit's switch widths differ and netgen matches no subcircuit parameters. Each driver is one row, bit 8 at the top, with pfets over nfets, one gate a column, and its nets on metal 3 tracks in the gap between them. The four switches sit at the right end of each row, as fingers of at most 3 um. Each bit's bottom plate leaves upwards on metal 4 at the right, beside the vrefp, vrefn and vcm lines, and hold_cm and up come in from below on metal 4 at the left, so the side that faces the array carries the bottom plates and references and the opposite side the logic's inputs. Each row has a substrate tie on vss and an n-well tie on vdd.
+
+One side's drivers measure 76.1 by 136.8 um (10,404 um2). `make` writes build/layout/dac_drivers.gds, and `make dac-drivers-picture` redraws the picture above. Their own configuration, `signoff/dac_drivers.toml`, holds the layout to DRC, LVS and extraction and holds the row `driver_settling`: bit 8 is released up and down into a kit MIM of 5.88 pF (bit 8's 256 units and the 0.80 pF of wiring on bot8 in the array's extraction, with the MIM's other plate on vss so that the whole load sits on the driver), and its distance from the final value 28 ns after release must stay under 0.25 LSB at every corner.
+
 ## Logic
 
 The SAR logic (`rtl/sar_logic.sv`) counts 16 clock cycles a conversion. Rising edges step the counter, sample and the output code, and falling edges take each decision and release the matching capacitor. latch_clk comes from a clock gate (`rtl/clock_gate.sv`). In synthesis it is the kit's sky130_fd_sc_hd__dlclkp_1, whose latch is open while clk is low, and in simulation the same latch and AND gate are written out. Its enable is a falling-edge register, so latch_clk is exactly the high half of cycles 6 to 15. A reset asserted during a latch pulse lets that one pulse run to the falling edge.
@@ -161,15 +177,15 @@ The logic bench (`benches/logic_bench.sv`, run by `benches/logic_bench.sh` or `m
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: comparator, sampler, dac_driver |
-| layout | the comparator's and the capacitor array's layouts as Magic scripts, and the scripts that draw their pictures |
-| spice | top level (jurvane), the nine drivers of one array side with their widths (dac_drivers), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
+| xschem | leaf cells: comparator, sampler |
+| layout | the comparator's, the sampler's, the drivers' and the capacitor array's layouts as Magic scripts, the lone array unit, and the scripts that draw their pictures |
+| spice | top level (jurvane), the generated drivers of one array side (dac_drivers, from dac_drivers.py), the generated capacitor array (cdac, from cdac.py) and the logic's d_cosim subcircuit |
 | rtl | sar_logic and its clock gate in SystemVerilog, and the Verilator wrapper for d_cosim |
 | model | the converter's real-number model and its spectrum testbench |
 | flow | the OpenROAD flow's settings, constraints and script, and the reader of its reports |
 | benches | ngspice decks, the post scripts of convert and residue, the carries, model and agreement benches with their block runs and spectrum, and the logic's reset and self-checking benches |
 | tools | gm/Id table package in Tcl, its sweep, the check of the tables against the sweep data and the comparator sizing script (tools/gmid), and the offset sigma's bounds (sigma_bounds.py) |
-| signoff | the configurations of the converter, the comparator and the array, the locked limits and the pending list |
+| signoff | the configurations of the converter, the comparator, the sampler, the drivers and the array, the crossings run, the locked limits and the pending list |
 | tests | unit tests, with their inputs in tests/cases |
 | doc | datasheet with its curves and the script that draws them, design review, layout pictures |
 

@@ -318,6 +318,51 @@ via1 $vdd_x -$ring_tap_y
 m2 $vdd_x -$ring_tap_y $vdd_x $vdd_y
 via1 $vdd_x $vdd_y
 
+# ---------------------------------------------------------------------------
+# Feedthrough replica above the substrate ring: interdigitated li strips on
+# field oxide between out and opposite, which the top level ties to the other
+# side's input. The switch couples in to out through its side-by-side source
+# and drain strips, so the replica keeps their width and both switches' gaps,
+# 0.31 um as in the nfet and 0.47 um as in the pfet, in the ratio of their
+# widths. With a differential input the two couplings then cancel on the held
+# top plate. The strips' length sets the capacitance, and it is trimmed so that
+# the extraction gives C(opposite, out) equal to C(in, out). Strips on
+# opposite come first and last, so that those on out face no tie.
+
+set replica_gaps {0.31 0.31 0.31 0.31 0.31 0.31 0.47 0.47 0.47 0.47}
+set replica_length 21.6
+set replica_left [expr {$guard_left + 0.3}]
+set replica_right [expr {$replica_left + $replica_length}]
+set replica_y [list [expr {$guard_top + 0.6}]]
+foreach gap $replica_gaps {
+    lappend replica_y [expr {[lindex $replica_y end] + 0.17 + $gap}]
+}
+set replica_last [expr {[llength $replica_y] - 1}]
+for {set i 0} {$i <= $replica_last} {incr i} {
+    set y [lindex $replica_y $i]
+    set tip [lindex $replica_gaps [expr {min($i, $replica_last - 1)}]]
+    if {$i % 2} {
+        path li 0.17 $replica_left $y [expr {$replica_right - 0.17 - $tip}] $y
+    } else {
+        path li 0.17 [expr {$replica_left + 0.17 + $tip}] $y $replica_right $y
+    }
+}
+path li 0.17 $replica_left [lindex $replica_y 1] $replica_left [lindex $replica_y end-1]
+path li 0.17 $replica_right [lindex $replica_y 0] $replica_right [lindex $replica_y end]
+
+# out climbs on m3 from the end of its bus to the first out strip
+set replica_out_y [lindex $replica_y 1]
+via2 $out_end $out_y
+m3 $out_end $out_y $out_end $replica_out_y
+pad mcon $out_end $replica_out_y 0.17
+via1 $out_end $replica_out_y
+via2 $out_end $replica_out_y
+
+# opposite on m2 at the middle of its spine
+set opposite_y [lindex $replica_y [expr {$replica_last / 2}]]
+pad mcon $replica_right $opposite_y 0.17
+via1 $replica_right $opposite_y
+
 # Ports
 label_port vdd m2 $vdd_x -10.0
 label_port vss m1 [expr {$guard_right - 2.0}] $vss_y
@@ -325,6 +370,7 @@ label_port in m2 [expr {$in_end - 0.4}] $in_y
 label_port out m2 [expr {$out_end + 0.4}] $out_y
 label_port sample m3 $dev(inv1,xl) -7.7
 label_port pwell m2 0.0 $strap_y
+label_port opposite m2 $replica_right $opposite_y
 
 select top cell
 gds write sampler.gds

@@ -24,6 +24,12 @@ it is 56 um, and the nfet, at 85 um, carries the
 middle of the range. Both scale with the 3 um unit.
 pfet_01v8_lvt needs L >= 0.35 um.
 out is on the smaller drains.} 120 -60 0 0 0.25 0.25 {}
+T {opposite takes the other side's input. The layout
+draws a replica of the switch's in-to-out coupling
+from it to out, li strips on field oxide with no
+device, so a differential input cancels its own
+feedthrough on the held top plate. It has no element
+here and nothing to match in LVS.} 120 140 0 0 0.25 0.25 {}
 N -280 -220 -280 -150 {lab=stage1}
 N -320 -250 -320 -120 {lab=sample}
 N 0 -220 0 -150 {lab=gate_n}
@@ -35,6 +41,7 @@ C {ipin.sym} -600 -240 0 0 {name=p3 lab=in}
 C {iopin.sym} -600 -210 0 0 {name=p4 lab=out}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=sample}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=pwell}
+C {ipin.sym} -600 -120 0 0 {name=p7 lab=opposite}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -250 0 0 {name=M1
 L=0.15
 W=12

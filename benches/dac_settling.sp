@@ -36,8 +36,8 @@ vupp upp 0 {vdd}
 vupn upn 0 0
 
 * samplers and arrays
-xsamplerp vdd 0 inp topp sample vrefn sampler
-xsamplern vdd 0 inn topn sample vrefn sampler
+xsamplerp vdd 0 inp topp sample vrefn inn sampler
+xsamplern vdd 0 inn topn sample vrefn inp sampler
 xarrayp topp botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vcm 0 cdac
 xarrayn topn botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vcm 0 cdac
 

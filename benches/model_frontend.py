@@ -172,8 +172,8 @@ def circuit():
     holds = " ".join(f"hold_cm{bit}" for bit in range(BITS - 1, -1, -1))
     lines = ["* samplers, array sides of the top level and the comparator's input"]
     lines += [
-        "xsample_p vdd vss vinp top_p sample vrefn sampler",
-        "xsample_n vdd vss vinn top_n sample vrefn sampler",
+        "xsample_p vdd vss vinp top_p sample vrefn vinn sampler",
+        "xsample_n vdd vss vinn top_n sample vrefn vinp sampler",
     ]
     for side in "pn":
         ups = " ".join(f"up_{side}{bit}" for bit in range(BITS - 1, -1, -1))

@@ -95,8 +95,8 @@ rup_n1 up_n1_source up_n1 50
 rup_n0 up_n0_source up_n0 50
 
 * samplers, arrays, drivers and comparator as in the top level
-xsample_p vdd vss vinp top_p sample vrefn sampler
-xsample_n vdd vss vinn top_n sample vrefn sampler
+xsample_p vdd vss vinp top_p sample vrefn vinn sampler
+xsample_n vdd vss vinn top_n sample vrefn vinp sampler
 xarray_p top_p bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 vcm vss cdac
 xarray_n top_n bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vcm vss cdac
 xdrivers_p vdd vss hold hold hold hold hold hold hold hold hold

@@ -30,6 +30,11 @@ vlevel level 0 pwl(0 0.4 100n 0.4 100.1n 0.41 200n 0.41 200.1n 0.5 300n 0.5 300.
 vsine input_source level sin(0 0.472 468.75k 2.7791667u)
 rinput input_source in 200
 
+* In the converter the other side's input, the mirror of this one about vcm,
+* drives the opposite port, so it does here too and through the same 200 ohm.
+eopposite opposite_source vcm_source vcm_source input_source 1
+ropposite opposite_source opposite 200
+
 * Sample is high for the first 2.9125 us, then for 312.5 ns of every 1 us
 vsample sample_source 0 pulse({vdd} 0 2.9125u 100p 100p 687.4n 1u)
 rsample sample_source sample 50
@@ -37,7 +42,7 @@ rsample sample_source sample 50
 * sampler, array and drivers with every bottom plate on vcm
 vhold hold 0 {vdd}
 vup up 0 0
-xsampler vdd 0 in top sample vrefn sampler
+xsampler vdd 0 in top sample vrefn opposite sampler
 xarray top bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vcm 0 cdac
 xdrivers vdd 0 hold hold hold hold hold hold hold hold hold up up up up up up up up up vrefp vcm vrefn
 + bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dac_drivers

@@ -4,10 +4,11 @@ Sampler track time constant at eleven levels into a kit MIM of one array side's 
 
 .param vdd=1.8 vrefp=1.4 vcm=0.9 vrefn=0.4 ibias=10u
 
-* supply and the p-well's reference
+* supply, the p-well's reference and the common mode
 vsupply vdd 0 {vdd}
 vrefn_source vrefn_source 0 {vrefn}
 rrefn vrefn_source vrefn 50
+vcm_source vcm_source 0 {vcm}
 
 * 10 mV steps at every 0.1 V from 0.4 to 1.4 V, through the input's 200 ohm
 vlevel level 0 pwl(0 0.4 100n 0.4 100.1n 0.41 200n 0.41 200.1n 0.5 300n 0.5 300.1n 0.51
@@ -18,6 +19,11 @@ vlevel level 0 pwl(0 0.4 100n 0.4 100.1n 0.41 200n 0.41 200.1n 0.5 300n 0.5 300.
 + 2000.1n 1.4 2100n 1.4 2100.1n 1.41 2200n 1.41)
 rinput level in 200
 
+* The opposite port gets the mirror of the input about vcm through the same
+* 200 ohm, as the other side's input drives it in the converter.
+eopposite opposite_source vcm_source vcm_source level 1
+ropposite opposite_source opposite 200
+
 * tracking throughout
 vsample sample_source 0 {vdd}
 rsample sample_source sample 50
@@ -27,7 +33,7 @@ rsample sample_source sample 50
 * which the cdac_weights bench takes from its known charge (500 fC over the
 * floating top plate's step) at tt. The MIM follows the corner's cap_mim like
 * the array does.
-xsampler vdd 0 in top sample vrefn sampler
+xsampler vdd 0 in top sample vrefn opposite sampler
 xload top 0 sky130_fd_pr__cap_mim_m3_1 W=73.40 L=73.40 MF=1 m=1
 
 .control

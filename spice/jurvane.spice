@@ -4,8 +4,8 @@
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
 
 * Samplers
-xsample_p vdd vss vinp top_p sample vrefn sampler
-xsample_n vdd vss vinn top_n sample vrefn sampler
+xsample_p vdd vss vinp top_p sample vrefn vinn sampler
+xsample_n vdd vss vinn top_n sample vrefn vinp sampler
 
 * Array sides
 xside_p vdd vss top_p

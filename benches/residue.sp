@@ -109,7 +109,10 @@ xcompare vdd vss top_p top_n ibias preamp_en latch_clk decision comparator
 * logic input of the register that takes the decision
 cdecision decision vss 2f
 
-.option method=gear klu
+* The default solver, because KLU takes steps of about 1 ns all through the
+* tracking once each input reaches the other side's top plate through the
+* sampler's feedthrough replica, and ran this deck five times slower.
+.option method=gear
 .csparam period={period}
 .csparam frame={frame}
 .csparam lsb={lsb}

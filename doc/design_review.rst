@@ -510,7 +510,7 @@ The drawn sampler (``layout/sampler.tcl``, ``doc/sampler_layout.png``) measures 
      - 0.001
      - 0.0001
 
-The held plate now drifts by 0.63 to 0.87 LSB against 0.1 LSB, because the drawn switch couples its input to its output by 10.6 fF (see the design failures below). Every switch finger has a source and a drain strip side by side, so the coupling grows with the switch's width and can't be drawn away inside the cell. It needs cancellation at the top level, an equal capacitor from each input to the other side's top plate, and it is listed in signoff/pending until then. The ``convert`` DC error at tt rose from 0.35 to 0.48 LSB with the drawn sampler, within its 1 LSB row.
+The held plate now drifts by 0.63 to 0.87 LSB against 0.1 LSB, because the drawn switch couples its input to its output by 10.6 fF (see the design failures below). Every switch finger has a source and a drain strip side by side, so the coupling grows with the switch's width and can't be drawn away inside the cell. It is now cancelled from the other side's input by a replica of the coupling inside the cell (see the design failures below). The ``convert`` DC error at tt rose from 0.35 to 0.48 LSB with the drawn sampler, within its 1 LSB row.
 
 Design failures met on the way
 ------------------------------
@@ -633,3 +633,53 @@ p-well taps turned into n-taps
 
 Input coupled onto the held plate by the drawn switch
    With m1 down the whole length of every source and drain strip, the extraction put 22.9 fF between in and out of the 85 um nfet and 56 um pfet, about 0.2 % of the top plate. An open switch then passes that share of the moving input onto the held plate. The generator now puts m1 only on the upper 45 % of the in strips and the lower 45 % of the out strips, where the buses take them, which left 10.6 fF. With no m1 on the strips at all it was still 9.5 fF, because most of it sits between the local interconnect strips that every finger needs. On that layout ``sampler`` read a held-plate drift of 0.63 LSB at ss_cold and 0.87 LSB at ff_hot against the schematic's 0.001 and 0.007 LSB (see the pending row for ``hold_drift``).
+
+Input feedthrough cancelled from the other side
+   The drawn switch couples in to out by 10.6 fF, and on that layout (commit 8aae329) ``sampler`` read a held-plate drift of 0.74 LSB at tt, 0.63 LSB at ss_cold and ss_hot and 0.87 LSB at ff_hot against 0.1 LSB. The coupling sits between the side-by-side source and drain strips that every finger needs, so it can't be drawn away. It can be cancelled, because the converter is differential and the other side's input moves the opposite way. The sampler now has a port ``opposite``, tied to the other side's input at every instance, and the cell draws a replica of the switch's coupling from ``opposite`` to ``out``. The replica is eleven interdigitated li strips on field oxide above the substrate ring, with no diffusion and no device, so it adds no junction to the top plate. Six of its gaps are 0.31 um, as between the nfet's strips, and four are 0.47 um, as in the pfet, and the strips' 21.6 um length was trimmed on the extraction. For a differential input each side's drift is then (C(in, out) - C(opposite, out)) times the input's change over the top plate's 10.8 pF. The one-sided benches (``sampler`` and ``sampler_tau``) drive ``opposite`` with the input's mirror about vcm through the same 200 ohm.
+
+   ``signoff extract signoff/sampler.toml`` on commit 35892c1 gives 10.60 fF from in to out and 10.61 fF from opposite to out. The replica adds 3.1 fF from out to vss, and the m3 that takes out up to it adds 0.3 fF towards gate_n. The cell grew from 487 to 627 um2 (24.1 by 26.0 um). With ``signoff sim signoff/jurvane.toml BENCH --corner C -j 1`` (drawn sampler, extracted arrays and comparator) on commit 22b47d0, and for ``residue`` on commit 5444daa, the figures are:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 10 10 10 10
+
+      * - Figure (limit)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - held plate drift, LSB (at most 0.1)
+        - 0.003
+        - 0.002
+        - 0.008
+        - 0.010
+      * - one-sided spread in ``sampler``, ns
+        - 1.234
+        - 2.183
+        - 1.952
+        - 0.807
+      * - even-part spread in ``sampler``, ns
+        - 0.401
+        - 0.654
+        - 0.387
+        - 0.293
+      * - sampler's own row ``sampler_tau_even``, ns (at most 0.6)
+        - 0.403
+        - 0.615 (listed)
+        - 0.368
+        - 0.308
+      * - residue deviation, LSB (at most 0.3)
+        - 0.231
+        -
+        -
+        - 0.110
+      * - convert gain error, % (at most 4.8)
+        -
+        -
+        -
+        - 3.66
+
+   At tt the same bench read 1.231 ns and 0.400 ns for the two spreads before the change, so the replica moves the track time constant by a few ps. The residue deviation fell from 0.287 to 0.231 LSB at tt and rose from 0.082 to 0.110 LSB at ff_hot. The gain error at ff_hot rose from 3.51 to 3.66 %, about the 0.13 % that the replica's further 14 fF on each top plate takes from the bottom plates' steps. The sampler's own row (``signoff run signoff/sampler.toml -j 1``, which also passes DRC, LVS and extraction) read 0.615 ns at ss_cold against 0.614 ns before, and ``dac_settling`` left 0.00005 LSB of the 256-unit step at tt.
+
+KLU with the feedthrough replica
+   With each input reaching the other side's top plate through the replica, KLU took steps of about 1 ns all through the tracking. The first 1.6 us of the ``residue`` deck at tt took 196 s of analysis time against 18 s with the sampler before the replica, and 19 s with ``opposite`` tied to the sampler's own input. The default solver took 23 s. Under KLU the whole deck took 27 minutes at tt and had not finished at ff_hot after 30 minutes. ``residue`` now runs with the default solver, which gave the same 0.231 LSB at tt in 5.6 minutes. This is the same failure as with the dummy switches above, and the decks of ``convert``, ``carries`` and the model's benches still use KLU. ``convert`` was not slowed (581 s of analysis time at ff_hot).

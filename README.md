@@ -65,7 +65,7 @@ Rows and figures of our own, from the same run:
 | Carries bench, wall time a corner on one thread | reported | 348 to 399 s | ss_cold | |
 | Model bench, wall time a run on one thread | reported | 56 to 67 s | ff_hot | |
 
-The track time-constant spread is out of reach with CMOS transmission gates at 1.71 V. Both switches sit near threshold in the middle of the range, the spread peaks at 1.0 to 1.1 V at the slow corners, and switches wide enough to meet 0.6 ns bow the residue and raise the gain error past their rows (see the design review for the three attempts, which were measured at three levels only). The model's time constants come from the same eleven levels, so its SNDR and SFDR carry the effect.
+The one-sided track time-constant spread is the row that stays unmet. The sampler's nfet sits in a deep n-well with its p-well on vrefn, which took the worst spread from 2.54 to 2.19 ns, and widening the nfet to 120 and 170 um moved it by less than 0.05 ns, because the peak near 1.1 V at the slow corners is the pfet's. The pfet can be neither wider nor on another well: a 224 um pfet took the sampler's share of the gain error at ff_hot to 5.9 %, and on a vrefp well it leaked onto the held plate and conducted at power-up with the references absent. The three eleven-level attempts are recorded in the design review (Sampler redesign for the track time constant) and in the row's `out_of_reach` entry, and the row stays printed as unmet with its best figure. In the differential converter only the even part of the time constant about 0.9 V makes a third harmonic, and that part is what the sampler's own row holds to 0.6 ns. The model's time constants come from the same eleven levels, taken by the same area method as the sampler bench, so its SNDR and SFDR carry the effect.
 
 ### Front end
 

@@ -619,7 +619,7 @@ Comparator headroom
    The headroom target (pair VGS plus tail VDS,sat at most 0.75 V at ss_cold) is missed on the tables, at 0.782 V. The operating point at ss_cold shows the pair's VGS at 0.68 V and the tail's VDS at 0.215 V, so the tail keeps about 0.13 V above its VDS,sat. The tail also carries about 36 uA rather than 40 uA, because its VDS is lower than the diode's. The gain still exceeds 7.6 at every corner.
 
 gm/Id table points from below the pfet's peak
-   The sweep took each gm/Id value at the highest VGS that reached it. The pfet_01v8's gm/Id peaks (about 15 at |VGS| 0.6 V for L = 0.15 at tt), dips, and rises again towards VGS 0, so values above the peak were taken from that side. The tt table held gm/Id 16 to 23 at |VGS| down to 0.02 V and id_w down to 3e-11 A/um, and the ff_hot table had such a point at gm/Id 12. Because the current still fell with gm/Id, the tables loaded and queries there returned values without an error. Each row now ends at its first peak coming down from strong inversion, and the points beyond it are written as not reached (``-``). A query or inverse that needs one of them fails like a query off the grid, and ``make test`` checks every stored point against the sweep data. The pfet rows now end at gm/Id 15 to 18 at tt, pair, tail and ss_cold, because long devices show a shoulder near gm/Id 17 that also counts as a peak, and at 11 to 12 for L = 0.15 and 0.18 at the hot corners. No nfet value and no comparator size changed.
+   The sweep took each gm/Id value at the highest VGS that reached it. The pfet_01v8's gm/Id peaks (about 15 at \|VGS\| 0.6 V for L = 0.15 at tt), dips, and rises again towards VGS 0, so values above the peak were taken from that side. The tt table held gm/Id 16 to 23 at \|VGS\| down to 0.02 V and id_w down to 3e-11 A/um, and the ff_hot table had such a point at gm/Id 12. Because the current still fell with gm/Id, the tables loaded and queries there returned values without an error. Each row now ends at its first peak coming down from strong inversion, and the points beyond it are written as not reached (``-``). A query or inverse that needs one of them fails like a query off the grid, and ``make test`` checks every stored point against the sweep data. The pfet rows now end at gm/Id 15 to 18 at tt, pair, tail and ss_cold, because long devices show a shoulder near gm/Id 17 that also counts as a peak, and at 11 to 12 for L = 0.15 and 0.18 at the hot corners. No nfet value and no comparator size changed.
 
 Latch noise estimate
    The latch term of ``comparator_noise`` used a typed 5 fF and a typed integration gain of 5, and it counted only the precharge kT/C, which gave 0.037 mV at ff_hot. Measured on the schematic comparator, before the layout (``signoff sim`` of ``comparator_noise`` at the four corners), each integrating node (``mid_n``, ``mid_p``) held 3.4 to 4.1 fF at the start of evaluation, the StrongARM pair started at a gm/Id near 3.2 (tt) with a thermal noise factor of 1.8 in the kit's model, and the gain from the pair's gates to the integrating nodes was 4.0 to 6.0. The pair's drain noise integrated over the short window is the larger part, so the latch term became 0.13 to 0.29 mV and input noise 0.367 mV at ff_hot against the 0.4 mV row. The bench now derives the capacitance, the noise factor and the gain at every corner, and prints no total when one of them is missing or not physical. On the extracted comparator (the run named in the README's results) the nodes hold 8.8 to 9.5 fF, the gain is 2.6 to 4.5, the latch term 0.08 to 0.19 mV and input noise 0.25 mV at ff_hot.

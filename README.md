@@ -118,7 +118,9 @@ One side measures 81.1 by 170.5 um (13,836 um2), 27,672 um2 for both. `make` wri
 
 Each input has one sampler, drawn by `layout/sampler.tcl` and placed twice at the top level. The nfet's 17 fingers of 5 um sit in an isolated p-well in the middle of a deep n-well, with a p-well tap strip on each side joined to the port `pwell`, which the top level ties to vrefn. An n-well ring on vdd laps the deep well's edge. The pfet's 8 fingers of 7 um stand beside it in an n-well joined to the ring, and the four gate inverters form a row underneath, closed by a substrate tie on vss that also runs round the deep well and the pfet. Both switches carry metal 1 on the upper part of their in strips and the lower part of their out strips only, where the buses pick them up, because full-length metal on every strip coupled in to out by 22.9 fF.
 
-With its p-well on vrefn the nfet keeps a source-to-body voltage of at most 0.5 V over the 0.4 to 1.4 V range, so it loses most of its body effect in the middle of the range where the gate is weakest, and its junctions stay reverse biased over the whole range and at power-up with the references at 0 V. The pfet's well stays on vdd, because on vrefp its off gate would sit only vdd - 1.4 V above a plate held at 1.4 V. One sampler measures 24.1 by 20.2 um (487 um2). `make` writes build/layout/sampler.gds, and `make sampler-picture` redraws the picture above. The sampler's own configuration, `signoff/sampler.toml`, holds the layout to DRC, LVS and extraction and holds the row `sampler_tau_even` (below) on the extraction.
+Even so, the extraction couples in to out by 10.6 fF, mostly between the source and drain strips of the 141 um of fingers, and an open switch then passes about 0.1 % of the moving input onto the held plate (0.63 to 0.87 LSB of drift over the conversion). The coupling grows with the switch's width, so it is cancelled instead: each sampler has a port `opposite`, which the top level ties to the other side's input, and the cell draws 11 interdigitated local-interconnect strips on field oxide between `opposite` and `out`, with the same gaps as the nfet's and pfet's strips and their length trimmed so that the extraction gives 10.61 fF against the switch's 10.60 fF. For a differential input the two couplings cancel on each top plate, and the drift fell to 0.010 LSB at worst. The replica adds 3.2 fF from each top plate to vss.
+
+With its p-well on vrefn the nfet keeps a source-to-body voltage of at most 0.5 V over the 0.4 to 1.4 V range, so it loses most of its body effect in the middle of the range where the gate is weakest, and its junctions stay reverse biased over the whole range and at power-up with the references at 0 V. The pfet's well stays on vdd, because on vrefp its off gate would sit only vdd - 1.4 V above a plate held at 1.4 V. One sampler measures 24.1 by 26.0 um (627 um2). `make` writes build/layout/sampler.gds, and `make sampler-picture` redraws the picture above. The sampler's own configuration, `signoff/sampler.toml`, holds the layout to DRC, LVS and extraction and holds the row `sampler_tau_even` (below) on the extraction.
 
 ## Driver layout
 

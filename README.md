@@ -202,8 +202,8 @@ make check      # the test command: unit tests, then signoff run on each configu
 make datasheet  # the datasheet's curves and results table from build/signoff/jurvane after make check
 ```
 
-`make check` is what CI runs (`.ci/run`). On a clean clone of commit 679f9fe with HOME unset, `.ci/run` took 24 minutes 28 seconds on 8 cores and 158.5 CPU-minutes (157.1 user, 1.4 system), most of it the four convert runs (660 to 730 s each on one thread), the 24 model runs, the 30 offset samples, the four carries runs, the four agreement runs and the four sampler runs side by side. It ended `SIGNOFF PASS` on the array's and the comparator's configurations and `SIGNOFF OPEN` on the converter's, where every planted fault was caught. A 2-core machine should take about 80 to 90 minutes. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI. Its last figures are in the design review.
+`make check` is what CI runs (`.ci/run`). On a clean clone of commit 679f9fe with HOME unset, `.ci/run` took 24 minutes 28 seconds on 8 cores and 158.5 CPU-minutes (157.1 user, 1.4 system), most of it the four convert runs (660 to 730 s each on one thread), the 24 model runs, the 30 offset samples, the four carries runs, the four agreement runs and the four sampler runs side by side. It ended `SIGNOFF PASS` on the array's and the comparator's configurations and `SIGNOFF OPEN` on the converter's, where every planted fault was caught. A 2-core machine should take about 80 to 90 minutes. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI, with a power-up case (`benches/power_up.sp`: vdd present, the references ramping from 0 V, an input at 1.4 V) whose row holds the current that an input supplies under 1 nA. Its last figures are in the design review.
 
-`make offset-200` runs 200 fixed-seed samples of `comparator_offset` at tt on the extracted comparator (about 65 minutes on 2 cores) and prints the sigma with its 95 % bounds. Its last figures are in the design review. `make cdac-picture` and `make comparator-picture` redraw the layout pictures.
+`make offset-200` runs 200 fixed-seed samples of `comparator_offset` at tt on the extracted comparator (about 65 minutes on 2 cores) and prints the sigma with its 95 % bounds. Its last figures are in the design review. `make cdac-picture`, `make comparator-picture`, `make sampler-picture` and `make dac-drivers-picture` redraw the layout pictures, and `make cdac-unit-coupling` extracts one array unit alone (see Capacitor array layout).
 
 `make comparator-sizing` prints the comparator's preamplifier sizes from the gm/Id tables, with the rule behind each choice. It exits 1 while a target is missed on the tables, as the headroom and mirror-ratio targets are now (see Design review, section Design failures met on the way).

@@ -19,7 +19,7 @@ Jurvane is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130. It digiti
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | one supply for the analog blocks and the logic |
 | vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V; each input samples about 11.0 pF (the array side with its extracted wiring, the sampler and the comparator's input; 11.02 pF held at tt in the model's block run of the last CI run) |
-| vrefp, vcm, vrefn | input | 1.4, 0.9, 0.4 V | DAC references |
+| vrefp, vcm, vrefn | input | 1.4, 0.9, 0.4 V | DAC references; vrefn also biases each sampler's isolated p-well, whose junction to the deep n-well on vdd loads vrefn with about 36 fF a sampler at tt (71 fF for both, up to 89 fF at ss_hot), computed from the kit's junction model on the drawn well's area and perimeter |
 | ibias | input | 10 µA | current into the pin, taken by an NMOS diode |
 | clk | input | 16 MHz | 50 % duty cycle |
 | rst_n | input | | asserted asynchronously, released through a two-stage synchroniser |
@@ -128,14 +128,19 @@ The usable input range is the full scale after the end-point gain error, 1/(1 + 
 
 ![Capacitor array layout, one side](cdac_layout.png)
 
+![Sampler layout](sampler_layout.png)
+
+![Driver layout, one side](dac_drivers_layout.png)
+
 ## Area and power
 
 | Block | Area | Source |
 |---|---|---|
-| Comparator | 3531 µm² (47.0 x 75.1 µm) | drawn layout, bounding box |
+| Comparator | 3487 µm² (47.0 x 74.1 µm) | drawn layout, bounding box |
 | SAR logic | 4504 µm² core, 2397 µm² in 249 cells | OpenROAD flow, routed |
 | Capacitor arrays | 27,672 µm², two sides of 81.1 x 170.5 µm (13,836 µm²) each | drawn layout, bounding box |
-| Samplers and drivers | not drawn | |
+| Samplers | 1254 µm², two of 24.1 x 26.0 µm (627 µm²) each | drawn layout, bounding box |
+| Drivers | 20,808 µm², two sides of 76.1 x 136.8 µm (10,404 µm²) each | drawn layout, bounding box |
 
 | Power at 1 MS/s | Value | Source |
 |---|---|---|

@@ -546,7 +546,7 @@ The drawn sampler (``layout/sampler.tcl``, ``doc/sampler_layout.png``) measures 
      - 0.61 (listed)
      - 0.37
      - 0.31
-   * - held plate drift, LSB (at most 0.1, listed)
+   * - held plate drift, LSB (at most 0.1, missed before the replica below)
      - 0.74
      - 0.63
      - 0.63

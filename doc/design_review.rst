@@ -413,7 +413,7 @@ The four corners of ``make check`` tie the passives to the transistors (high at 
 
 Every block works at every crossing, and every row met at the four corners of ``make check`` is met here too. The preamplifier gain comes closest to its row at ss_hot_rc_low (7.78 against 7). The time-constant spread misses as it does at the corners of ``make check``.
 
-``make crossings`` also runs ``power_up`` (``benches/power_up.sp``), because the references come from outside and can be absent while vdd is up. The deck holds one input at 1.4 V and the other at 0.4 V through 200 ohm, keeps vdd present and the references at 0 V for 3 us, and then ramps them to their values over 1 us. Both samplers track, hold, track and hold again, with every bottom plate on vcm. Once the plates have settled they pass no direct current, so whatever an input still supplies is what could reach a reference through a junction. The row ``power_up_input`` of the crossings configuration holds the largest such input current, over four settled windows, to 1 nA, the leakage that the hold budget allows. ``signoff sim signoff/crossings/crossings.toml power_up --corner ss_cold_rc_low,ff_hot_low_supply,ss_hot_rc_low,ff_cold_rc_high -j 1`` on commit 7f86e88 (drawn 85 um sampler, extracted array) gave 0.043, 0.143, 0.143 and 0.040 nA, and the reference currents stayed under 0.3 nA in every window. With the pfet's well on vrefp the same case drew 1.6 to 1.9 mA in the plan's review.
+``make crossings`` also runs ``power_up`` (``benches/power_up.sp``), because the references come from outside and can be absent while vdd is up. The deck holds one input at 1.4 V and the other at 0.4 V through 200 ohm, keeps vdd present and the references at 0 V for 3 us, and then ramps them to their values over 1 us. Both samplers track, hold, track and hold again, with every bottom plate on vcm. Once the plates have settled they pass no direct current, so whatever an input still supplies is what could reach a reference through a junction. The row ``power_up_input`` of the crossings configuration holds the largest such input current, over four settled windows, to 1 nA, the leakage that the hold budget allows. ``signoff sim signoff/crossings/crossings.toml power_up --corner ss_cold_rc_low,ff_hot_low_supply,ss_hot_rc_low,ff_cold_rc_high -j 1`` on commit 7f86e88 (drawn 85 um sampler, extracted array) gave 0.043, 0.143, 0.143 and 0.040 nA, and the reference currents stayed under 0.3 nA in every window. The same command on commit 8ad8136, with the feedthrough replica and each sampler's ``opposite`` port on the other input, gave 0.043, 0.143, 0.143 and 0.040 nA again. With the pfet's well on vrefp the same case drew 1.6 to 1.9 mA in the plan's review.
 
 Sampler redesign for the track time constant
 --------------------------------------------

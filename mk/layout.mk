@@ -19,5 +19,5 @@ $(LAYOUT_DIR)/comparator.gds: layout/comparator.tcl layout/primitives.tcl mk/lay
 	@test -s $@ || { cat $(LAYOUT_DIR)/comparator.log; echo "magic wrote no $@"; exit 1; }
 
 # Picture for the documents, not part of make check
-comparator-picture: $(LAYOUT_DIR)/comparator.gds layout/comparator_png.py
-	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/comparator.gds -rd png=doc/comparator_layout.png -r layout/comparator_png.py
+comparator-picture: $(LAYOUT_DIR)/comparator.gds layout/cell_png.py
+	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/comparator.gds -rd png=doc/comparator_layout.png -rd size=600x800 -r layout/cell_png.py

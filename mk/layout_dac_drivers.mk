@@ -14,5 +14,5 @@ $(LAYOUT_DIR)/dac_drivers.gds: layout/dac_drivers.tcl layout/primitives.tcl mk/l
 	@test -s $@ || { cat $(LAYOUT_DIR)/dac_drivers.log; echo "magic wrote no $@"; exit 1; }
 
 # Picture for the documents, not part of make check
-dac-drivers-picture: $(LAYOUT_DIR)/dac_drivers.gds layout/dac_drivers_png.py
-	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/dac_drivers.gds -rd png=doc/dac_drivers_layout.png -r layout/dac_drivers_png.py
+dac-drivers-picture: $(LAYOUT_DIR)/dac_drivers.gds layout/cell_png.py
+	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/dac_drivers.gds -rd png=doc/dac_drivers_layout.png -rd size=560x1000 -r layout/cell_png.py

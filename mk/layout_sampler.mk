@@ -14,5 +14,5 @@ $(LAYOUT_DIR)/sampler.gds: layout/sampler.tcl layout/primitives.tcl mk/layout_sa
 	@test -s $@ || { cat $(LAYOUT_DIR)/sampler.log; echo "magic wrote no $@"; exit 1; }
 
 # Picture for the documents, not part of make check
-sampler-picture: $(LAYOUT_DIR)/sampler.gds layout/sampler_png.py
-	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/sampler.gds -rd png=doc/sampler_layout.png -r layout/sampler_png.py
+sampler-picture: $(LAYOUT_DIR)/sampler.gds layout/cell_png.py
+	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/sampler.gds -rd png=doc/sampler_layout.png -rd size=800x680 -r layout/cell_png.py

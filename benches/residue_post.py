@@ -2,10 +2,9 @@
 """Front-end linearity from the residue bench's settled top plates (residue_levels.txt)."""
 
 import math
-import os
 import sys
 
-from records import read_records
+from records import read_records, records_path
 
 LEVELS_FILE = "residue_levels.txt"
 FULL_CODES = 1024
@@ -73,15 +72,8 @@ def linearity(rows):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: residue_post.py [residue_levels.txt]", file=sys.stderr)
-        return 1
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], LEVELS_FILE)
-    else:
-        print("residue_post: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
+    path = records_path(arguments, "residue_post", LEVELS_FILE)
+    if path is None:
         return 1
     try:
         figures = linearity(read_levels(path))

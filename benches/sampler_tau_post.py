@@ -2,10 +2,9 @@
 """Even part of the sampler's track time constant about 0.9 V, and the third harmonic it predicts (sampler_tau.txt)."""
 
 import math
-import os
 import sys
 
-from records import read_records
+from records import read_records, records_path
 
 LEVELS_FILE = "sampler_tau.txt"
 CENTRE = 0.9
@@ -92,15 +91,8 @@ def third_harmonic(taus, amplitude=AMPLITUDE, frequency=FREQUENCY):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: sampler_tau_post.py [sampler_tau.txt]", file=sys.stderr)
-        return 1
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], LEVELS_FILE)
-    else:
-        print("sampler_tau_post: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
+    path = records_path(arguments, "sampler_tau_post", LEVELS_FILE)
+    if path is None:
         return 1
     try:
         taus = read_taus(path)

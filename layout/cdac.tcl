@@ -5,15 +5,6 @@ load cdac -silent
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# Substrate tie strip (p tap) from x1 to x2 at y, with li and m1 on top
-proc tie {x1 x2 y} {
-    path psd 0.41 $x1 $y $x2 $y
-    path li 0.17 $x1 $y $x2 $y
-    path m1 0.23 $x1 $y $x2 $y
-    path psc 0.17 [expr {$x1 + 0.1}] $y [expr {$x2 - 0.1}] $y
-    path mcon 0.17 [expr {$x1 + 0.1}] $y [expr {$x2 - 0.1}] $y
-}
-
 # ---------------------------------------------------------------------------
 # Grid
 
@@ -132,7 +123,7 @@ for {set r -1} {$r < $rows} {incr r} {
 # Substrate tie under the top ring row, up to the frame in the gaps, below
 # the via3s
 set tie_y [expr {$high - 0.9}]
-tie [expr {$left - 1.0}] [expr {$right + 1.0}] $tie_y
+tie p [expr {$left - 1.0}] $tie_y [expr {$right + 1.0}] $tie_y
 for {set c -1} {$c < $columns} {incr c} {
     set x [expr {[site_x $c] + $pitch_x / 2.0}]
     if {abs($x - $exit_x) > 0.01} {via12 $x $tie_y}

@@ -5,22 +5,6 @@ load comparator -silent
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# Substrate (p) or well (n) tie strip from x1,y1 to x2,y2, with li and m1 on top
-proc tie {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} {lassign {psd psc} diffusion contact} else {lassign {nsd nsc} diffusion contact}
-    set horizontal [expr {abs($x2 - $x1) >= abs($y2 - $y1)}]
-    path $diffusion 0.41 $x1 $y1 $x2 $y2
-    path li 0.17 $x1 $y1 $x2 $y2
-    path m1 0.23 $x1 $y1 $x2 $y2
-    if {$horizontal} {
-        lassign [list [expr {min($x1, $x2) + 0.1}] [expr {max($x1, $x2) - 0.1}]] x1 x2
-    } else {
-        lassign [list [expr {min($y1, $y2) + 0.1}] [expr {max($y1, $y2) - 0.1}]] y1 y2
-    }
-    path $contact 0.17 $x1 $y1 $x2 $y2
-    path mcon 0.17 $x1 $y1 $x2 $y2
-}
-
 # Kit devices
 #
 # Every MOS gets its gate contacts on one side (top or bottom) and is placed

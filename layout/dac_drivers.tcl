@@ -5,16 +5,6 @@ load dac_drivers -silent
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# Substrate (p) or well (n) tie strip, with li and m1 on top
-proc tie {kind x1 x2 y} {
-    if {$kind eq "p"} {lassign {psd psc} diffusion contact} else {lassign {nsd nsc} diffusion contact}
-    path $diffusion 0.41 $x1 $y $x2 $y
-    path li 0.17 $x1 $y $x2 $y
-    path m1 0.23 $x1 $y $x2 $y
-    path $contact 0.17 [expr {$x1 + 0.1}] $y [expr {$x2 - 0.1}] $y
-    path mcon 0.17 [expr {$x1 + 0.1}] $y [expr {$x2 - 0.1}] $y
-}
-
 # ---------------------------------------------------------------------------
 # Kit devices
 #
@@ -378,8 +368,8 @@ proc driver {row wrefp wrefn wcmp wcmn} {
     set top [vdd_y $row_y]
     set bottom [vss_y $row_y]
     rect nwell -1.5 [expr {[pfet_bottom $row_y] - 0.55}] [expr {$row_end + 0.5}] [expr {$top + 0.6}]
-    tie n -1.0 $row_end $top
-    tie p -1.0 $row_end $bottom
+    tie n -1.0 $top $row_end $top
+    tie p -1.0 $bottom $row_end $bottom
     m1 $vdd_strap $top -1.0 $top
     m1 $vss_strap $bottom -1.0 $bottom
     via1 $vdd_strap $top v v

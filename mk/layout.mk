@@ -1,4 +1,4 @@
-# Comparator layout and its picture
+# Drawn cells' layouts, and the comparator's picture
 
 MAGIC ?= magic
 KLAYOUT ?= klayout
@@ -9,14 +9,14 @@ BUILD_TARGETS += $(LAYOUT_DIR)/comparator.gds
 
 .PHONY: comparator-picture
 
-# The script writes the GDS as its last step, so a script that stops early
-# leaves none.
-$(LAYOUT_DIR)/comparator.gds: layout/comparator.tcl layout/primitives.tcl mk/layout.mk
+# Every cell's script writes its GDS as its last step, so a script that stops
+# early leaves none.
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/primitives.tcl mk/layout.mk
 	rm -f $@
 	mkdir -p $(LAYOUT_DIR)
-	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/comparator.tcl \
-		< /dev/null > comparator.log 2>&1
-	@test -s $@ || { cat $(LAYOUT_DIR)/comparator.log; echo "magic wrote no $@"; exit 1; }
+	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*.tcl \
+		< /dev/null > $*.log 2>&1
+	@test -s $@ || { cat $(LAYOUT_DIR)/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # Picture for the documents, not part of make check
 comparator-picture: $(LAYOUT_DIR)/comparator.gds layout/cell_png.py

@@ -206,7 +206,7 @@ A fourth reading took the measurements of the landed converter and the plan's ne
    * - 27
      - The array's weights and the top plate's parasitics rested on estimates (72 fF of top-plate wiring, 0.8 fF a unit on each bottom plate), which is not enough for a hard block.
      - serious
-     - The array is drawn (``layout/cdac.tcl``) and every converter bench simulates both sides from its extraction. The extraction puts 21.5 fF from the top plate to vss, against the 72 fF estimate, and the end-point gain error fell from 2.8 to 4.5 % to 2.1 to 3.3 % (CI run of commit 679f9fe).
+     - The array is drawn (``layout/cdac.tcl``) and every converter bench simulates both sides from its extraction. The extraction puts 21.5 fF from the top plate to vss, against the 72 fF estimate, and the end-point gain error fell from 2.8 to 4.5 % to 2.1 to 3.3 % (CI run of commit 679f9fe). Part of that fall was not real: the same extraction counted about 0.44 pF a side of coupling from the 2.61 um metal-4 pads to the bottom plates that capm shields (case 38), which made the sampled capacitance read 11.02 pF and the gain error about 4 % of itself low.
      - The array's own configuration (``signoff/cdac.toml``: DRC, LVS, extraction, row ``array_dnl``), and ``convert``, ``residue``, ``carries``, ``sampler``, ``dac_settling``, ``model`` and ``agreement`` on the extraction.
    * - 28
      - More gate area in the input pair would lower the offset, but 1.5 times the area adds about 0.6 % of gain error against the 0.3 % left under the gain-error row at ff_hot.

@@ -17,55 +17,74 @@ The input is sampled on the top plates of two binary arrays of 512 MIM units of 
 
 ## Results
 
-Every figure below comes from the last CI run, `.ci/run` on a clean clone of commit 679f9fe, whose `make check` ran `signoff run` on `signoff/cdac.toml`, `signoff/comparator.toml` and `signoff/jurvane.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. The comparator and both capacitor arrays are simulated on their extracted layouts (capacitance only) wherever they appear, in the whole converter and in the model's block runs too. The sampler and the drivers are schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run.
+Every figure below comes from the last CI run, `.ci/run` on a clean clone of commit 7cd6b30, whose `make check` ran `signoff run` on `signoff/cdac.toml`, `signoff/comparator.toml`, `signoff/dac_drivers.toml`, `signoff/jurvane.toml` and `signoff/sampler.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. The worst corner is named. Every analog block (comparator, samplers, drivers and capacitor arrays) is simulated on its extracted layout (capacitance only) wherever it appears, in the whole converter and in the model's block runs too. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.28 mV, stretch met | tt, 30 fixed-seed mismatch samples | extracted layout |
+| Comparator offset sigma, untrimmed | at most 2.0 mV (stretch 1.5 mV) | 1.68 mV, stretch missed | tt, 30 fixed-seed mismatch samples (200 samples outside CI: 1.35 mV) | extracted layout |
 | Decision time at 1 mV overdrive | at most 10 ns | 1.41 ns | ss_hot | extracted layout |
-| Comparator input noise (estimate) | at most 0.4 mV rms | 0.28 mV | ff_hot | extracted layout, .noise of the preamplifier plus a latch estimate |
-| DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.28 LSB | tt | whole converter, extracted comparator and arrays |
-| DC error of eight inputs after an end-point fit | at most 2 LSB | 0.28 LSB | tt (0.13 to 0.19 LSB at the others) | whole converter, extracted comparator and arrays |
-| End-point gain error | reported | 2.1 to 3.3 % | ss_cold to ff_hot | whole converter, extracted comparator and arrays |
-| Power from the supply and references at 1 MS/s | at most 300 uW | 76.2 uW | tt | whole converter, extracted comparator and arrays |
-| SNDR of a -0.5 dBFS sine at 499.756 kHz | at least 56 dB (stretch 58 dB) | 58.78 dB, stretch met | ss_cold, 5 fixed-seed samples at each corner (58.78 to 60.48 dB over all 20) | model |
+| Comparator input noise (estimate) | at most 0.4 mV rms | 0.29 mV | ff_hot | extracted layout, .noise of the preamplifier plus a latch estimate |
+| DC error of eight inputs after an end-point fit | at most 1 LSB at tt | 0.30 LSB | tt | whole converter, every block extracted |
+| DC error of eight inputs after an end-point fit | at most 2 LSB | 0.30 LSB | tt (0.16 to 0.29 LSB at the others) | whole converter, every block extracted |
+| End-point gain error | reported | 2.4 to 3.7 % | ss_cold to ff_hot | whole converter, every block extracted |
+| Power from the supply and references at 1 MS/s | at most 300 uW | 80.2 uW | tt | whole converter, every block extracted |
+| SNDR of a -0.5 dBFS sine at 499.756 kHz | at least 56 dB (stretch 58 dB) | 59.69 dB, stretch met | tt, 5 fixed-seed samples at each corner (59.69 to 60.60 dB over all 20) | model |
 | Model against transistor codes, eight levels | at most 1 LSB | 0 LSB | every corner | model with its noise off, and the whole converter |
 | Logic bench | no failure | 0 failures in 220 conversions | no corner | RTL in Icarus, inside the model with ideal parameters |
 | Unknown outputs after reset | none | 0 | no corner | RTL in Icarus |
 | Setup and hold slack, slow and fast | at least 0 ns | 0.309 ns setup (slow), 0.187 ns hold (fast) | the flow's slow and fast Liberty corners | the routed logic |
 | Detailed-route violations | none | 0 | | the routed logic |
-| Comparator area | reported | 3531 um2 (47.0 x 75.1 um) | | drawn layout, bounding box |
-| Capacitor array area, one side | reported | 13,836 um2 (81.1 x 170.5 um) | | drawn layout, bounding box |
 
-The converter takes 76.2 uW on its transistors at tt (supply and reference inputs, the `convert` bench) and the logic 65.7 uW by the OpenROAD flow's estimate at its fast Liberty corner (46.6 uW at the slow one), 141.9 uW in all against the 300 uW row.
+The offset's stretch row was met at 1.28 mV in the previous CI run and is missed now, with the binding 2.0 mV row still met. The redrawn comparator's extraction lists its devices in another order, and ngspice draws the mismatch in device order, so each of the 30 seeds is another circuit than before. With the new extraction's devices put back in the old order, the same 30 seeds gave 1.30 mV against 1.29 mV on the old layout, and 200 samples of the new comparator gave 1.35 mV, with 95 % bounds of 1.23 to 1.50 mV (design review, Offset with 200 samples). The stretch row gates nothing and has no pending row.
 
-The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. The only row that is missed, the track time-constant spread, is listed with its reason in `signoff/pending`, so `make check` ends `SIGNOFF OPEN` on the converter's configuration and `SIGNOFF PASS` on the array's and the comparator's.
+| Cell | Area (bounding box) | Size |
+|---|---|---|
+| Comparator | 3487 um2 | 47.0 x 74.1 um |
+| Capacitor array, one side | 13,836 um2 | 81.1 x 170.5 um |
+| Drivers, one side | 10,404 um2 | 76.1 x 136.8 um |
+| Sampler, one input | 627 um2 | 24.1 x 26.0 um |
+| SAR logic | 4504 um2 core | OpenROAD flow, routed |
+
+The drawn analog cells add up to 52,221 um2 for both sides. The converter takes 80.2 uW on its transistors at tt (supply and reference inputs, the `convert` bench) and the logic 65.7 uW by the OpenROAD flow's estimate at its fast Liberty corner (46.6 uW at the slow one), 145.9 uW in all against the 300 uW row.
+
+The SAR logic itself runs in every whole-converter simulation, through d_cosim and Verilator. Two rows of our own are missed and listed with their reasons in `signoff/pending`: the converter's one-sided track time-constant spread, which is unmet after three recorded attempts, and the sampler's own even-part row at ss_cold, by 15 ps. So `make check` ends `SIGNOFF OPEN` on the converter's and the sampler's configurations and `SIGNOFF PASS` on the array's, the comparator's and the drivers'.
 
 Rows and figures of our own, from the same run:
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Array step at a carry, largest over bits 1 to 8 | at most 0.5 LSB | 0.016 LSB | ff_hot (0.011 to 0.013 LSB at the others) | extracted array, in its own configuration |
-| Top plate's capacitance to nodes that do not switch | reported | 21.5 fF | every corner | extracted array |
-| Settled residue less the ideal one, deviation from its end-point line over eleven levels | at most 0.3 LSB | 0.24 LSB | tt (0.08 to 0.19 LSB at the others) | front end, extracted comparator and arrays |
-| Plates' distance from balance when the residue is read | reported | 0.90 to 1.05 LSB | ss_hot | front end, extracted comparator and arrays |
-| End-point gain error, so that full scale stays above the -0.5 dBFS sine | at most 4.8 % | 3.33 % | ff_hot | whole converter |
-| Preamplifier gain | at least 7 | 7.99 to 10.53 | ff_hot to ss_cold | extracted comparator |
+| Array step at a carry, largest over bits 1 to 8 | at most 0.1 LSB in every sample | 0.098 LSB | tt, sample 9 of 30 | extracted array, in its own configuration |
+| Comparator start-up, output error 25 ns after preamp_en at +-1 mV, referred to the input | at most 488 uV | 0.055 uV | ss_hot | extracted comparator, in its own configuration |
+| Preamplifier output common mode | at least 1.1 V | 1.136 V | ss_hot | extracted comparator, in its own configuration |
+| Bit 8 of the drivers alone into a kit MIM of its load, distance from the final value 28 ns after release | at most 0.25 LSB | 0.002 LSB | ss_cold | extracted drivers, in their own configuration |
+| Even part of the sampler's track time constant about 0.9 V, into a kit MIM of one array side | at most 0.6 ns | 0.615 ns, missed (listed) | ss_cold (0.31 to 0.40 ns at the others) | extracted sampler, in its own configuration |
+| Settled residue less the ideal one, deviation from its end-point line over eleven levels | at most 0.3 LSB | 0.24 LSB | tt (0.09 to 0.20 LSB at the others) | front end, every block extracted |
+| End-point gain error, so that full scale stays above the -0.5 dBFS sine | at most 4.8 % | 3.74 % | ff_hot | whole converter |
+| Preamplifier gain | at least 7 | 7.64 to 10.22 | ff_hot to ss_cold | extracted comparator |
 | Missing codes at the carries into 256, 512 and 768 | none | none | every corner | whole converter |
-| Largest distance of a carry's edge from the end-point line | at most 2 LSB | 0.31 LSB | tt, ss_hot and ff_hot | whole converter |
-| 256-unit step, distance from its final value 28 ns after release | at most 0.25 LSB | 0.006 LSB | ss_cold | schematic drivers, extracted array |
-| Held top plate, change between cycles 6 and 15 with a moving input | at most 0.1 LSB | 0.003 LSB | ff_hot | schematic sampler, extracted array |
-| Sampler track time-constant spread over eleven levels from 0.4 to 1.4 V | at most 0.6 ns | 2.54 ns, missed at every corner (listed) | ss_cold (0.87 to 2.10 ns at the others) | schematic sampler, extracted array |
-| Model SNDR at tt with no mismatch sample (the array fault's row) | at least 56 dB | 59.85 dB | tt | model |
-| Sampler tracking of a near-Nyquist sine after offset, gain and delay | reported | 0.37 to 2.06 LSB | ss_cold | schematic sampler, extracted array |
-| Model SFDR, no mismatch sample | reported | 63.0 to 71.7 dB | ss_cold | model |
-| Codes between the model sine's end codes and 0 or 1023, no mismatch sample | reported | 12 to 18 | ff_hot | model |
-| Top-plate common mode at the comparator's decisions | reported | 0.892 to 0.895 V | all corners | whole converter |
-| Convert bench, analysis time a corner on one thread | reported | 660 to 730 s | ss_cold | |
-| Carries bench, wall time a corner on one thread | reported | 348 to 399 s | ss_cold | |
-| Model bench, wall time a run on one thread | reported | 56 to 67 s | ff_hot | |
+| Largest distance of a carry's edge from the end-point line | at most 2 LSB | 0.44 LSB | ff_hot (0.19 LSB at the others) | whole converter |
+| 256-unit step, distance from its final value 28 ns after release | at most 0.25 LSB | 0.006 LSB | ss_cold | extracted samplers, drivers and arrays |
+| Held top plate, change between cycles 6 and 15 with a moving input | at most 0.1 LSB | 0.009 LSB | ff_hot | extracted sampler, drivers and array |
+| Sampler track time-constant spread over eleven levels from 0.4 to 1.4 V, one side | at most 0.6 ns | 2.13 ns, missed at every corner (listed, three attempts) | ss_cold (0.78 to 1.91 ns at the others) | extracted sampler, drivers and array |
+| Model SNDR at tt with no mismatch sample (the array fault's row) | at least 56 dB | 60.01 dB | tt | model |
+| Sampler tracking of a near-Nyquist sine after offset, gain and delay | reported | 0.47 to 1.82 LSB | ss_cold | extracted sampler, drivers and array |
+| Model SFDR, no mismatch sample | reported | 67.8 to 72.2 dB | tt | model |
+| Codes between the model sine's end codes and 0 or 1023, no mismatch sample | reported | 10 to 17 | ff_hot | model |
+| Top-plate common mode at the comparator's decisions | reported | 0.891 to 0.895 V | all corners | whole converter |
+| Convert bench, analysis time a corner on one thread | reported | 1045 to 1126 s | ss_hot | |
+| Carries bench, wall time a corner on one thread | reported | 604 to 646 s | ss_cold | |
+| Model bench, wall time a run on one thread | reported | 73 to 90 s | ss_cold | |
 
-The one-sided track time-constant spread is the row that stays unmet. The sampler's nfet sits in a deep n-well with its p-well on vrefn, which took the worst spread from 2.54 to 2.19 ns, and widening the nfet to 120 and 170 um moved it by less than 0.05 ns, because the peak near 1.1 V at the slow corners is the pfet's. The pfet can be neither wider nor on another well: a 224 um pfet took the sampler's share of the gain error at ff_hot to 5.9 %, and on a vrefp well it leaked onto the held plate and conducted at power-up with the references absent. The three eleven-level attempts are recorded in the design review (Sampler redesign for the track time constant) and in the row's `out_of_reach` entry, and the row stays printed as unmet with its best figure. In the differential converter only the even part of the time constant about 0.9 V makes a third harmonic, and that part is what the sampler's own row holds to 0.6 ns. The model's time constants come from the same eleven levels, taken by the same area method as the sampler bench, so its SNDR and SFDR carry the effect.
+The sampler's track time constant at every corner, from the `sampler` bench in the same run (one side, with the other input driven as its mirror about vcm):
+
+| Corner | One-sided spread | Even part about 0.9 V | Third harmonic it predicts at 484 kHz, -0.5 dBFS |
+|---|---|---|---|
+| tt | 1.20 ns | 0.39 ns | -70.5 dBc |
+| ss_cold | 2.13 ns | 0.64 ns | -67.0 dBc |
+| ss_hot | 1.91 ns | 0.38 ns | -89.2 dBc |
+| ff_hot | 0.78 ns | 0.28 ns | -71.4 dBc |
+
+The one-sided track time-constant spread is the row that stays unmet. The sampler's nfet sits in a deep n-well with its p-well on vrefn, which took the worst spread from 2.54 to 2.19 ns on the schematic sampler (2.13 ns drawn, in the run above), and widening the nfet to 120 and 170 um moved it by less than 0.05 ns, because the peak near 1.1 V at the slow corners is the pfet's. The pfet can be neither wider nor on another well: a 224 um pfet took the sampler's share of the gain error at ff_hot to 5.9 %, and on a vrefp well it leaked onto the held plate and conducted at power-up with the references absent. The three eleven-level attempts are recorded in the design review (Sampler redesign for the track time constant) and in the row's `out_of_reach` entry, and the row stays printed as unmet with its best figure. In the differential converter only the even part of the time constant about 0.9 V makes a third harmonic, and that part is what the sampler's own row holds to 0.6 ns. The model's time constants come from the same eleven levels, taken by the same area method as the sampler bench, so its SNDR and SFDR carry the effect.
 
 ### Front end
 
@@ -75,14 +94,14 @@ The sampler's nfet opens two inverter delays after sample falls and its pfet thr
 
 ### Major carries
 
-The eight DC inputs lie far from the major carries, so the carries bench (`benches/carries.py` around `benches/carries.sp`) converts next to them on the same top level as convert. It runs one ngspice session, whose transient stops after every code so that the script can pick the next input. Two conversions at the middles of codes 128 and 896 place the end-point line. For each of codes 256, 512 and 768 we then bisect the input over 3 LSB either side of the line's edge into the code, and every conversion tells whether the code is below, at or above it. The search ends when both edges of the code lie in brackets of 0.375 LSB, and the middle of each bracket is taken as the edge. A code that is still not seen when the bracket has closed below 0.1 LSB counts as missing. A healthy edge can lie close to 1 LSB from the line, because the end points are quantized and the transfer bows, hence the window of 3 LSB. The bench took 19 conversions a corner in the last CI run, and each edge is placed within 0.19 LSB.
+The eight DC inputs lie far from the major carries, so the carries bench (`benches/carries.py` around `benches/carries.sp`) converts next to them on the same top level as convert. It runs one ngspice session, whose transient stops after every code so that the script can pick the next input. Two conversions at the middles of codes 128 and 896 place the end-point line. For each of codes 256, 512 and 768 we then bisect the input over 3 LSB either side of the line's edge into the code, and every conversion tells whether the code is below, at or above it. The search ends when both edges of the code lie in brackets of 0.375 LSB, and the middle of each bracket is taken as the edge. A code that is still not seen when the bracket has closed below 0.1 LSB counts as missing. A healthy edge can lie close to 1 LSB from the line, because the end points are quantized and the transfer bows, hence the window of 3 LSB. The bench took 21 conversions a corner in the last CI run, and each edge is placed within 0.19 LSB.
 
 | Corner | Missing codes | Largest edge distance from the line | Conversions | Wall time |
 |---|---|---|---|---|
-| tt | 0 | 0.31 LSB | 19 | 373 s |
-| ss_cold | 0 | 0.19 LSB | 19 | 399 s |
-| ss_hot | 0 | 0.31 LSB | 19 | 348 s |
-| ff_hot | 0 | 0.31 LSB | 19 | 373 s |
+| tt | 0 | 0.19 LSB | 21 | 607 s |
+| ss_cold | 0 | 0.19 LSB | 21 | 646 s |
+| ss_hot | 0 | 0.19 LSB | 21 | 604 s |
+| ff_hot | 0 | 0.44 LSB | 21 | 617 s |
 
 ### Model
 
@@ -118,7 +137,7 @@ One side measures 81.1 by 170.5 um (13,836 um2), 27,672 um2 for both. `make` wri
 
 Each input has one sampler, drawn by `layout/sampler.tcl` and placed twice at the top level. The nfet's 17 fingers of 5 um sit in an isolated p-well in the middle of a deep n-well, with a p-well tap strip on each side joined to the port `pwell`, which the top level ties to vrefn. An n-well ring on vdd laps the deep well's edge. The pfet's 8 fingers of 7 um stand beside it in an n-well joined to the ring, and the four gate inverters form a row underneath, closed by a substrate tie on vss that also runs round the deep well and the pfet. Both switches carry metal 1 on the upper part of their in strips and the lower part of their out strips only, where the buses pick them up, because full-length metal on every strip coupled in to out by 22.9 fF.
 
-Even so, the extraction couples in to out by 10.6 fF, mostly between the source and drain strips of the 141 um of fingers, and an open switch then passes about 0.1 % of the moving input onto the held plate (0.63 to 0.87 LSB of drift over the conversion). The coupling grows with the switch's width, so it is cancelled instead: each sampler has a port `opposite`, which the top level ties to the other side's input, and the cell draws 11 interdigitated local-interconnect strips on field oxide between `opposite` and `out`, with the same gaps as the nfet's and pfet's strips and their length trimmed so that the extraction gives 10.61 fF against the switch's 10.60 fF. For a differential input the two couplings cancel on each top plate, and the drift fell to 0.010 LSB at worst. The replica adds 3.2 fF from each top plate to vss.
+Even so, the extraction couples in to out by 10.6 fF, mostly between the source and drain strips of the 141 um of fingers, and an open switch then passes about 0.1 % of the moving input onto the held plate (0.63 to 0.87 LSB of drift over the conversion). The coupling grows with the switch's width, so it is cancelled instead: each sampler has a port `opposite`, which the top level ties to the other side's input, and the cell draws 11 interdigitated local-interconnect strips on field oxide between `opposite` and `out`, with the same gaps as the nfet's and pfet's strips and their length trimmed so that the extraction gives 10.61 fF against the switch's 10.60 fF. For a differential input the two couplings cancel on each top plate, and the drift is 0.009 LSB at worst (ff_hot, in the CI run named under Results). The replica adds 3.2 fF from each top plate to vss.
 
 With its p-well on vrefn the nfet keeps a source-to-body voltage of at most 0.5 V over the 0.4 to 1.4 V range, so it loses most of its body effect in the middle of the range where the gate is weakest, and its junctions stay reverse biased over the whole range and at power-up with the references at 0 V. The pfet's well stays on vdd, because on vrefp its off gate would sit only vdd - 1.4 V above a plate held at 1.4 V. One sampler measures 24.1 by 26.0 um (627 um2). `make` writes build/layout/sampler.gds, and `make sampler-picture` redraws the picture above. The sampler's own configuration, `signoff/sampler.toml`, holds the layout to DRC, LVS and extraction and holds the row `sampler_tau_even` (below) on the extraction.
 
@@ -167,7 +186,7 @@ The logic bench (`benches/logic_bench.sv`, run by `benches/logic_bench.sh` or `m
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | one supply for the analog blocks and the logic |
-| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V, about 11.0 pF sampled load on each (the model's block run at tt) |
+| vinp, vinn | input | 0.4 to 1.4 V | full scale ±1.0 V differential about 0.9 V, about 10.7 pF sampled load on each (10.66 pF in the model's block run at tt of the CI run named under Results), and each input also reaches the other side's top plate through its sampler's 10.6 fF feedthrough replica |
 | vrefp, vcm, vrefn | input | 1.4, 0.9, 0.4 V | DAC references |
 | ibias | input | 10 uA | current into the pin, taken by an NMOS diode |
 | clk | input | 16 MHz | 50% duty cycle |
@@ -202,7 +221,7 @@ make check      # the test command: unit tests, then signoff run on each configu
 make datasheet  # the datasheet's curves and results table from build/signoff/jurvane after make check
 ```
 
-`make check` is what CI runs (`.ci/run`). On a clean clone of commit 679f9fe with HOME unset, `.ci/run` took 24 minutes 28 seconds on 8 cores and 158.5 CPU-minutes (157.1 user, 1.4 system), most of it the four convert runs (660 to 730 s each on one thread), the 24 model runs, the 30 offset samples, the four carries runs, the four agreement runs and the four sampler runs side by side. It ended `SIGNOFF PASS` on the array's and the comparator's configurations and `SIGNOFF OPEN` on the converter's, where every planted fault was caught. A 2-core machine should take about 80 to 90 minutes. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI, with a power-up case (`benches/power_up.sp`: vdd present, the references ramping from 0 V, an input at 1.4 V) whose row holds the current that an input supplies under 1 nA. Its last figures are in the design review.
+`make check` is what CI runs (`.ci/run`). On a clean clone of commit 7cd6b30 with HOME unset, `.ci/run` took 40 minutes 36 seconds on 8 cores and 264 CPU-minutes (262.4 user, 1.6 system), which is over the project's budget of 30 minutes and 180 CPU-minutes, and a 2-core machine would need about 130 minutes. The extracted drivers and samplers made every converter bench 55 to 65 % slower than with their schematics: the four convert runs took 1045 to 1126 s each on one thread, the four carries runs 604 to 646 s, the 24 model runs 73 to 116 s, and the four sampler runs about 7 minutes. The budget is listed in `signoff/pending` (row `ci_budget`), and the design review's note on the run time gives what was measured. It ended `SIGNOFF PASS` on the array's, the comparator's and the drivers' configurations and `SIGNOFF OPEN` on the converter's and the sampler's, where every planted fault was caught. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI, with a power-up case (`benches/power_up.sp`: vdd present, the references ramping from 0 V, an input at 1.4 V) whose row holds the current that an input supplies under 1 nA. Its last figures are in the design review.
 
 `make offset-200` runs 200 fixed-seed samples of `comparator_offset` at tt on the extracted comparator (about 65 minutes on 2 cores) and prints the sigma with its 95 % bounds. Its last figures are in the design review. `make cdac-picture`, `make comparator-picture`, `make sampler-picture` and `make dac-drivers-picture` redraw the layout pictures, and `make cdac-unit-coupling` extracts one array unit alone (see Capacitor array layout).
 

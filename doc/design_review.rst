@@ -803,3 +803,6 @@ Input feedthrough cancelled from the other side
 
 KLU with the feedthrough replica
    With each input reaching the other side's top plate through the replica, KLU took steps of about 1 ns all through the tracking. The first 1.6 us of the ``residue`` deck at tt took 196 s of analysis time against 18 s with the sampler before the replica, and 19 s with ``opposite`` tied to the sampler's own input. The default solver took 23 s. Under KLU the whole deck took 27 minutes at tt and had not finished at ff_hot after 30 minutes. ``residue`` now runs with the default solver, which gave the same 0.231 LSB at tt in 5.6 minutes. This is the same failure as with the dummy switches above, and the decks of ``convert``, ``carries`` and the model's benches still use KLU. ``convert`` was not slowed (581 s of analysis time at ff_hot).
+
+Whole run over its budget with the extracted front end
+   With the samplers and drivers simulated from their extractions, ``.ci/run`` on a clean clone of commit 7cd6b30 took 40 minutes 36 seconds on 8 cores and 264 CPU-minutes, against 24 minutes and 158 CPU-minutes for commit 679f9fe and the budget of 30 minutes and 180 CPU-minutes. Every bench that holds an array side got 55 to 65 % slower: ``convert`` from 660 to 730 s a corner to 1045 to 1126 s, ``carries`` from 348 to 399 s to 604 to 646 s, a ``model`` run from 56 to 67 s to 73 to 116 s, and ``sampler`` took about 7 minutes a corner. The drivers' note above puts most of the drivers' share on the 686 couplings under 0.1 fF a side between nets that no device joins, and on the 60 more transistors a side that the switches' 3 um fingers make. ``sampler`` runs its two transients at 50 and 100 ps largest steps over 2.3 and 9 us, and ``residue`` now runs on the default solver (see KLU with the feedthrough replica). Nothing was shortened in this step, and the budget is listed in signoff/pending. The remedies still to be measured are a driver layout with fewer crossings between unrelated nets, and larger largest steps in ``sampler`` where its figures show they do not move.

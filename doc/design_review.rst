@@ -217,7 +217,7 @@ A fourth reading took the measurements of the landed converter and the plan's ne
      - A weight taken as a share of the array's sum halves a short or long bit's error, because the other groups take up the rest of the sum.
      - minor
      - The row holds the array's step at each carry, a bit's weight less every lower group and the dummy, which shows the error at full size.
-     - ``cdac_weights`` at every corner, row ``array_dnl``, and the planted fault ``fault_array_unit_bit`` (weights 257 and 127, 1.98 LSB).
+     - ``cdac_weights``, row ``array_dnl`` (at every corner until case 39 gave it 30 mismatch samples at tt), and the planted fault ``fault_array_unit_bit`` (weights 257 and 127, 1.98 LSB).
    * - 30
      - The array's row is not one that the specification names, so it could not be locked, where its definition and limit could never be corrected.
      - minor

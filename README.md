@@ -221,7 +221,7 @@ make check      # the test command: unit tests, then signoff run on each configu
 make datasheet  # the datasheet's curves and results table from build/signoff/jurvane after make check
 ```
 
-`make check` is what CI runs (`.ci/run`). On a clean clone of commit 7cd6b30 with HOME unset, `.ci/run` took 40 minutes 36 seconds on 8 cores and 264 CPU-minutes (262.4 user, 1.6 system), which is over the project's budget of 30 minutes and 180 CPU-minutes, and a 2-core machine would need about 130 minutes. The extracted drivers and samplers made every converter bench 55 to 65 % slower than with their schematics: the four convert runs took 1045 to 1126 s each on one thread, the four carries runs 604 to 646 s, the 24 model runs 73 to 116 s, and the four sampler runs about 7 minutes. The budget is listed in `signoff/pending` (row `ci_budget`), and the design review's note on the run time gives what was measured. It ended `SIGNOFF PASS` on the array's, the comparator's and the drivers' configurations and `SIGNOFF OPEN` on the converter's and the sampler's, where every planted fault was caught. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI, with a power-up case (`benches/power_up.sp`: vdd present, the references ramping from 0 V, an input at 1.4 V) whose row holds the current that an input supplies under 1 nA. Its last figures are in the design review.
+`make check` is what CI runs (`.ci/run`). On a clean clone of commit 7cd6b30 with HOME unset, `.ci/run` took 40 minutes 36 seconds on 8 cores and 264 CPU-minutes (262.4 user, 1.6 system), which is over the project's budget of 30 minutes and 180 CPU-minutes, and a 2-core machine would need about 130 minutes. A second run, on a clean clone of commit b53d170 after the layout scripts' clean-up (every GDS unchanged) and the documents, exited 0 with the same verdicts in 42 minutes 58 seconds and 287 CPU-minutes. The extracted drivers and samplers made every converter bench 55 to 65 % slower than with their schematics: the four convert runs took 1045 to 1126 s each on one thread, the four carries runs 604 to 646 s, the 24 model runs 73 to 116 s, and the four sampler runs about 7 minutes. The budget is listed in `signoff/pending` (row `ci_budget`), and the design review's note on the run time gives what was measured. It ended `SIGNOFF PASS` on the array's, the comparator's and the drivers' configurations and `SIGNOFF OPEN` on the converter's and the sampler's, where every planted fault was caught. A row that is not met yet stands in `signoff/pending` with its reason, is still run and printed, and leaves the run at `SIGNOFF OPEN`. To run one bench at one corner while designing, use `signoff sim signoff/jurvane.toml BENCH --corner tt`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`), outside CI, with a power-up case (`benches/power_up.sp`: vdd present, the references ramping from 0 V, an input at 1.4 V) whose row holds the current that an input supplies under 1 nA. Its last figures are in the design review.
 
 `make offset-200` runs 200 fixed-seed samples of `comparator_offset` at tt on the extracted comparator (about 65 minutes on 2 cores) and prints the sigma with its 95 % bounds. Its last figures are in the design review. `make cdac-picture`, `make comparator-picture`, `make sampler-picture` and `make dac-drivers-picture` redraw the layout pictures, and `make cdac-unit-coupling` extracts one array unit alone (see Capacitor array layout).
 

@@ -48,6 +48,11 @@ SOURCES = {
     "logic_flow": "OpenROAD flow, routed, its own slow and fast Liberty corners",
 }
 
+# Rows whose source says more than their bench's
+ROW_SOURCES = {
+    "sampler_hd3": "time constant alone, from the extracted sampler, drivers and array",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -216,7 +221,7 @@ def results_table(folder, config):
             else:
                 cells.append(f"{number(min(values))} to {number(max(values))}")
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells)
-                     + f" | {SOURCES.get(figure.split('.')[0], '')} |")
+                     + f" | {ROW_SOURCES.get(name) or SOURCES.get(figure.split('.')[0], '')} |")
     return lines
 
 

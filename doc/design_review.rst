@@ -256,7 +256,7 @@ A fifth reading took the measurements of the converter with drawn arrays, a DC s
    * - 34
      - The out-of-reach claim for the track time-constant spread rested on three attempts measured at 0.4, 0.9 and 1.4 V only, and static body bias was never tried. A DC sweep at ss_cold gave 2.09 ns with the nfet's p-well on vrefn against 2.54 ns as landed.
      - serious
-     - Three attempts were measured at all eleven levels and four corners (Sampler redesign for the track time constant, below): the nfet in a deep n-well on vdd with its p-well on vrefn, then the nfet widened to 120 and 170 um. The first took the worst one-sided spread from 2.54 to 2.19 ns and is kept. The peak near 1.1 V belongs to the pfet, which cases 35 and 36 forbid to widen or to move onto another well, so the row stays unmet and printed, with its three records (``out_of_reach``). The even part about 0.9 V, which sets the third harmonic, is held by the sampler's own row.
+     - Three attempts were measured at all eleven levels and four corners (Sampler redesign for the track time constant, below): the nfet in a deep n-well on vdd with its p-well on vrefn, then the nfet widened to 120 and 170 um. The first took the worst one-sided spread from 2.54 to 2.19 ns and is kept. The peak near 1.1 V belongs to the pfet, which cases 35 and 36 forbid to widen or to move onto another well, so the row stays unmet and printed, with its three records (``out_of_reach``). The even part about 0.9 V, which sets the time constant's share of the third harmonic, is held by the sampler's own row.
      - ``sampler`` at every corner (row ``sampler_tau_spread``, listed in signoff/pending), the sampler's own row ``sampler_tau_even`` on its extraction (``signoff/sampler.toml``), and Sampler redesign for the track time constant below.
    * - 35
      - With the pfet's n-well on vrefp, the off pfet's gate sits only vdd - 1.4 V above a plate held at 1.4 V with no body effect left. It leaked 0.51 one-sided LSB over the hold at ff_hot and 3.7 LSB at ff, 1.71 V and 100 C, and with vrefp absent at power-up the p+/n-well junction took 1.6 to 1.9 mA from an input at 1.4 V.
@@ -269,7 +269,7 @@ A fifth reading took the measurements of the converter with drawn arrays, a DC s
      - No wider pfet and no dummies. The nfet's p-well on vrefn alone kept the share at 2.04 % with a bow of 0.07 LSB.
      - ``convert`` (row ``gain_error_limit``) and ``residue`` (row ``residue_linearity``) at every corner.
    * - 37
-     - The one-sided spread over the eleven levels overstates the even part of the time constant about 0.9 V, which alone makes the third harmonic in the differential converter. At ss_cold the plan's rule on 2.54 ns predicts -54.3 dBc, where the transistors gave -63.3 dBc.
+     - The one-sided spread over the eleven levels overstates the even part of the time constant about 0.9 V, the only part of it that makes a third harmonic in the differential converter. At ss_cold the plan's rule on 2.54 ns predicts -54.3 dBc, where the transistors gave -63.3 dBc.
      - minor
      - The row is kept as it is, because it bounds the even part from above. ``sampler`` also prints the even part's spread (``tau_even_spread_ns``) and the third harmonic that it predicts at 484 kHz for a -0.5 dBFS sine (``tau_hd3_dbc``), and the sampler's own configuration holds the even part to 0.6 ns.
      - ``sampler`` at every corner (stretch rows ``sampler_tau_even`` and ``sampler_hd3``), ``sampler_tau`` in ``signoff/sampler.toml``.
@@ -418,7 +418,7 @@ Every block works at every crossing, and every row met at the four corners of ``
 Sampler redesign for the track time constant
 --------------------------------------------
 
-The converter's row ``sampler_tau_spread`` holds the one-sided spread of the sampler's track time constant over the eleven levels from 0.4 to 1.4 V to 0.6 ns. In the differential converter only the even part about 0.9 V, (tau(0.9 + x) + tau(0.9 - x)) / 2, makes a third harmonic. So ``sampler`` now also prints the spread of that even part for x = 0 to 0.5 V (``tau_even_spread_ns``) and the third harmonic it predicts for a -0.5 dBFS sine at 484 kHz (``tau_hd3_dbc``). ``benches/sampler_tau_post.py`` projects the differential error -omega tau_even(A sin t) cos t onto the third harmonic, with tau interpolated linearly between the eleven levels. For an even part that grows as x squared this gives omega d_tau / 4, and ``tests/test_sampler_tau_post.py`` checks that answer, that the odd part is ignored, and that broken input fails.
+The converter's row ``sampler_tau_spread`` holds the one-sided spread of the sampler's track time constant over the eleven levels from 0.4 to 1.4 V to 0.6 ns. Of the time constant, only the even part about 0.9 V, (tau(0.9 + x) + tau(0.9 - x)) / 2, makes a third harmonic in the differential converter. So ``sampler`` now also prints the spread of that even part for x = 0 to 0.5 V (``tau_even_spread_ns``) and the third harmonic it predicts for a -0.5 dBFS sine at 484 kHz (``tau_hd3_dbc``). ``benches/sampler_tau_post.py`` projects the differential error -omega tau_even(A sin t) cos t onto the third harmonic, with tau interpolated linearly between the eleven levels. For an even part that grows as x squared this gives omega d_tau / 4, and ``tests/test_sampler_tau_post.py`` checks that answer, that the odd part is ignored, and that broken input fails.
 
 The sampler's own configuration (``signoff/sampler.toml``) holds the even part to 0.6 ns at every corner on the drawn sampler, into a kit MIM of one array side's size (row ``sampler_tau_even``, bench ``sampler_tau``). The MIM is 73.4 x 73.4 um, 10.82 pF at tt. That is the extracted array's total top-plate capacitance with every bottom plate held, read as the known charge over the floating top plate's step in a run of the ``cdac_weights`` deck at tt (the bench prints only its 21.5 fF parasitic part).
 

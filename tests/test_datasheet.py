@@ -66,5 +66,21 @@ class Curves(unittest.TestCase):
         self.assertEqual(datasheet.main([self.folder, self.output, "--plots-only"]), 1)
 
 
+class Table(unittest.TestCase):
+    def test_row_source_overrides_bench_source(self):
+        folder = tempfile.mkdtemp(prefix="datasheet_test_")
+        self.addCleanup(shutil.rmtree, folder)
+        write(os.path.join(folder, "spec", "values.csv"),
+              "row,where,value,unit,netlist\n"
+              "hold_drift,tt,0.003,LSB,\n"
+              "sampler_hd3,ss_cold,-66.96,dBc,\n")
+        lines = datasheet.results_table(folder, os.path.join(ROOT, "signoff", "jurvane.toml"))
+        self.assertTrue(lines[2].startswith("| hold_drift |"))
+        self.assertTrue(lines[2].endswith("| extracted sampler, drivers and array |"))
+        self.assertTrue(lines[3].startswith("| sampler_hd3 |"))
+        self.assertIn("| -66.96 |", lines[3])
+        self.assertTrue(lines[3].endswith("| time constant alone, from the extracted sampler, drivers and array |"))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -77,14 +77,14 @@ Rows and figures of our own, from the same run:
 
 The sampler's track time constant at every corner, from the `sampler` bench in the same run (one side, with the other input driven as its mirror about vcm):
 
-| Corner | One-sided spread | Even part about 0.9 V | Third harmonic it predicts at 484 kHz, -0.5 dBFS |
+| Corner | One-sided spread | Even part about 0.9 V | Third harmonic of the time constant alone at 484 kHz, -0.5 dBFS |
 |---|---|---|---|
 | tt | 1.20 ns | 0.39 ns | -70.5 dBc |
 | ss_cold | 2.13 ns | 0.64 ns | -67.0 dBc |
 | ss_hot | 1.91 ns | 0.38 ns | -89.2 dBc |
 | ff_hot | 0.78 ns | 0.28 ns | -71.4 dBc |
 
-The one-sided track time-constant spread is the row that stays unmet. The sampler's nfet sits in a deep n-well with its p-well on vrefn, which took the worst spread from 2.54 to 2.19 ns on the schematic sampler (2.13 ns drawn, in the run above), and widening the nfet to 120 and 170 um moved it by less than 0.05 ns, because the peak near 1.1 V at the slow corners is the pfet's. The pfet can be neither wider nor on another well: a 224 um pfet took the sampler's share of the gain error at ff_hot to 5.9 %, and on a vrefp well it leaked onto the held plate and conducted at power-up with the references absent. The three eleven-level attempts are recorded in the design review (Sampler redesign for the track time constant) and in the row's `out_of_reach` entry, and the row stays printed as unmet with its best figure. In the differential converter only the even part of the time constant about 0.9 V makes a third harmonic, and that part is what the sampler's own row holds to 0.6 ns. The model's time constants come from the same eleven levels, taken by the same area method as the sampler bench, so its SNDR and SFDR carry the effect.
+The one-sided track time-constant spread is the row that stays unmet. The sampler's nfet sits in a deep n-well with its p-well on vrefn, which took the worst spread from 2.54 to 2.19 ns on the schematic sampler (2.13 ns drawn, in the run above), and widening the nfet to 120 and 170 um moved it by less than 0.05 ns, because the peak near 1.1 V at the slow corners is the pfet's. The pfet can be neither wider nor on another well: a 224 um pfet took the sampler's share of the gain error at ff_hot to 5.9 %, and on a vrefp well it leaked onto the held plate and conducted at power-up with the references absent. The three eleven-level attempts are recorded in the design review (Sampler redesign for the track time constant) and in the row's `out_of_reach` entry, and the row stays printed as unmet with its best figure. In the differential converter, of the time constant, only the even part about 0.9 V makes a third harmonic, and the switches' turn-off adds more. The even part is what the sampler's own row holds to 0.6 ns. The model's time constants come from the same eleven levels, taken by the same area method as the sampler bench, so its SNDR carries the effect, while its SFDR leaves out part of the switches' error and is no bound on the converter's.
 
 ### Front end
 

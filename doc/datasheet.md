@@ -54,6 +54,9 @@ Cycle 6 decides data[9], and cycle 15 decides data[0], which moves no capacitor.
 | References | 1.4, 0.9 and 0.4 V, each from 50 Ω or less |
 | Bias | 10 µA into ibias |
 | Input source | 200 Ω or less a side |
+| Power sequence | vdd up before vrefp, vcm and the inputs are driven, and kept up while they are |
+
+With vdd down, the pfets whose sources sit on vrefp, vcm or an input have their n-wells on vdd, so those junctions conduct from each of these pins.
 
 Every figure below comes from the sign-off corners: tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 100 C) and ff_hot (1.89 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
@@ -63,7 +66,7 @@ The table below is the last CI run, `.ci/run` on a clean clone of commit 7cd6b30
 
 The drawn cells' own rows ran in the same CI run on their own configurations. The array's step at a carry (array_dnl, at most 0.1 LSB in each of 30 mismatch samples at tt) read 0.098 LSB at worst. The comparator's start-up error referred to the input (at most 488 µV) read 0.055 µV at ss_hot, and its preamplifier's output common mode (at least 1.1 V) 1.136 V at ss_hot. Bit 8 of the drivers alone left 0.002 LSB at ss_cold 28 ns after release (at most 0.25 LSB). The sampler's even-part row (at most 0.6 ns) read 0.615 ns at ss_cold, a listed miss, and 0.31 to 0.40 ns at the other corners.
 
-sampler_tau_spread is the one row of the converter's configuration that is missed. It is the one-sided spread of the track time constant over every 0.1 V from 0.4 to 1.4 V, and it stays unmet after three recorded attempts, because the peak near 1.1 V at the slow corners belongs to the pfet, which can be neither wider nor on another well. Only its even part about 0.9 V (sampler_tau_even) makes a third harmonic in the differential converter, and sampler_hd3 gives the third harmonic it predicts at 484 kHz, -67.0 dBc at worst. The model's SNDR carries the effect. The stretch offset sigma of 1.5 mV is missed at 1.68 mV over these 30 samples, whose draws changed with the redrawn comparator's device order, and a 200-sample run of the same comparator outside CI gave 1.35 mV with 95 % bounds of 1.23 to 1.50 mV.
+sampler_tau_spread is the one row of the converter's configuration that is missed. It is the one-sided spread of the track time constant over every 0.1 V from 0.4 to 1.4 V, and it stays unmet after three recorded attempts, because the peak near 1.1 V at the slow corners belongs to the pfet, which can be neither wider nor on another well. Of the time constant, only its even part about 0.9 V (sampler_tau_even) makes a third harmonic in the differential converter. sampler_hd3 is that part alone at 484 kHz and is not the converter's third harmonic, because the switches' turn-off adds a level-dependent error of its own that no row holds. The model's SNDR carries the effect. The stretch offset sigma of 1.5 mV is missed at 1.68 mV over these 30 samples, whose draws changed with the redrawn comparator's device order, and a 200-sample run of the same comparator outside CI gave 1.35 mV with 95 % bounds of 1.23 to 1.50 mV.
 
 The usable input range is the full scale after the end-point gain error, 1/(1 + g) of ±1.0 V differential. The -0.5 dBFS sine's peak is 0.944 V, and the model's sine kept 10 codes or more from either end at every corner (model_code_margin rows).
 
@@ -95,7 +98,7 @@ The usable input range is the full scale after the end-point gain error, 1/(1 + 
 | hold_drift | at most 0.1 | LSB | 0.00297 | 0.001843 | 0.007168 | 0.009011 | extracted sampler, drivers and array |
 | sampler_tau_spread | at most 0.6 | ns | 1.199 | 2.131 | 1.906 | 0.7801 | extracted sampler, drivers and array |
 | sampler_tau_even | reported | ns | 0.389 | 0.639 | 0.3779 | 0.2827 | extracted sampler, drivers and array |
-| sampler_hd3 | reported | dBc | -70.51 | -66.96 | -89.16 | -71.38 | extracted sampler, drivers and array |
+| sampler_hd3 | reported | dBc | -70.51 | -66.96 | -89.16 | -71.38 | time constant alone, from the extracted sampler, drivers and array |
 | residue_linearity | at most 0.3 | LSB | 0.2442 | 0.08913 | 0.1966 | 0.0967 | transistors, every analog block extracted |
 | gain_error_limit | at most 4.8 | % | 2.984 | 2.356 | 2.513 | 3.743 | transistors, every analog block extracted |
 | sampler_tracking | reported | LSB | 0.7466 | 1.82 | 1.374 | 0.4692 | extracted sampler, drivers and array |

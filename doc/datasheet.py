@@ -50,7 +50,7 @@ SOURCES = {
 
 # Rows whose source says more than their bench's
 ROW_SOURCES = {
-    "sampler_hd3": "time constant alone, from the extracted sampler, drivers and array",
+    "sampler_hd3": "time constant alone, from the " + SOURCES["sampler"],
 }
 
 
@@ -221,7 +221,7 @@ def results_table(folder, config):
             else:
                 cells.append(f"{number(min(values))} to {number(max(values))}")
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells)
-                     + f" | {ROW_SOURCES.get(name) or SOURCES.get(figure.split('.')[0], '')} |")
+                     + f" | {ROW_SOURCES.get(name, SOURCES.get(figure.split('.')[0], ''))} |")
     return lines
 
 
